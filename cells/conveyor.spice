@@ -1,0 +1,47 @@
+.subckt conveyor vdd vss y x z u q fold vpc
+
+* y follower, flipped so that s sinks the loop current at a fixed v_gs
+xmf q y s s sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* shunt, narrow so that q, and with it the follower's v_ds, sits high
+xmsh s q vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* translinear level shift, unit devices at the gm density
+xma a a s s sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmb u u a a sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* x port
+* source follower into x, one unit
+xmu fold u x x sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* mirror of the sinking half: gate on x, source on s, one unit
+xmn nn x s s sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* sinking half, sensed at nn by a low-voltage diode so that its v_ds matches the cascoded copy into z
+xpn nd nn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpnc nn vpc nd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn2 dd nn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* long channel, because md sits at vcm and dd at one v_gs
+xdd dd dd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd x dd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* inverted z
+* sinking half sourced into z through a cascode
+xpn3 zc nn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpn3c z vpc zc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* folding cascode, passes the fold current less the follower current to z
+xpc z vpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* isolated p-well to deep n-well junctions, 0.28 fF/um2 and 0.3 fF/um at 0.9 V reverse
+* linear estimates, because the kit diode model leaked about 0.8 uA in reverse inside this circuit
+cwell_s s vdd 16f
+cwell_a a vdd 9f
+cwell_x x vdd 9f
+
+* wire loads
+cw_s s vss 3f
+cw_u u vss 3f
+cw_nn nn vss 3f
+cw_nd nd vss 2f
+cw_dd dd vss 2f
+cw_fold fold vss 3f
+cw_q q vss 2f
+.ends

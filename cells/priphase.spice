@@ -1,0 +1,16 @@
+.subckt priphase vdd vss inp vcm out ibias tsel tselb imon
+
+xbias vdd vss ibias vnb vpc tail no ibuf u q fold bias_mirror
+xconveyor vdd vss inp vcm no u q fold vpc conveyor
+xgm vdd vss no vcm no tail vpc transconductor
+xbuffer vdd vss no out ibuf buffer
+xtest vdd vss inp nc vcm tsel tselb imon vnb ibias test_block
+xcap no nc vss section_cap
+
+* wire loads, estimated
+cw_no no vss 15f
+cw_nc nc vss 10f
+cw_inp inp vss 15f
+cw_vcm vcm vss 20f
+cw_out out vss 10f
+.ends

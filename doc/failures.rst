@@ -1,0 +1,72 @@
+Design failures
+===============
+
+Each entry gives what went wrong in the schematic, why, and what was changed. Figures come from
+schematic runs of the named bench; block-level runs are plain ngspice decks of the blocks alone.
+
+Leaking well junction model
+---------------------------
+
+The p-well to deep n-well junction was first modelled with the kit's
+sky130_fd_pr__model__parasitic__diode_pw2dn on every isolated well. Inside the conveyor the
+operating point then showed about 0.8 uA leaving the node between the two level-shift diodes
+through a junction biased 0.9 V in reverse. The same diode alone, and the same circuit with a
+0 V source in series with the diode, showed picoamperes. The operating point with the diode
+connected directly is wrong, so every well junction is now a linear capacitor estimated at
+0.9 V of reverse bias (0.28 fF/um2 and 0.3 fF/um). The drawn and extracted layout replaces these
+estimates.
+
+Bias mirror held off at power-up
+--------------------------------
+
+The first bias mirror took its nmos cascode gate from a leg fed by the pmos line, while the pmos
+line was fed through an nmos cascode on that gate. With no current anywhere both lines stay off,
+a second operating point that a supply ramp can find. The input leg is now a stacked pair of
+diodes (a unit array under an lvt cascode) and the IBIAS pin itself is the cascode gate line, so
+every bias voltage follows from IBIAS alone.
+
+Channel-length modulation in the unit devices
+---------------------------------------------
+
+With 0.5 um pmos and 1 um nmos units the copies differed from the reference by 7 to 46%, because
+their drains sat anywhere between 0.2 V and 1.2 V from the rail. The conveyor's follower feed
+carried 8 uA for a 5.5 uA reference and the z output was unbalanced. The units are now 2 um
+long (nmos 16/2, pmos 32/2), the pmos reference is a low-voltage diode under a cascode so that
+its drain sits where the copies sit, and the follower feed is cascoded.
+
+Fold node pushed into the supply
+--------------------------------
+
+The pmos cascode gate was first made by a diode of one thirty-second of the unit's W/L. In
+strong inversion that put the fold node within 0.1 V of VDD, the fold source fell into triode
+and the z output lost half of its bias. The diode is now one sixteenth of the unit's W/L, which
+leaves the fold source and the cascodes in saturation from 2 to 50 uA at ss_cold.
+
+DC gain 0.8 to 1.5 dB low
+-------------------------
+
+The first complete core read a DC gain of -0.8 dB at tt and -1.5 dB at ss_cold at 20 uA
+(ac bench). The copy of the sinking half into z ran at 0.36 V of V_DS while its diode ran at
+0.85 V, so the copy delivered 9% less than the diode; the level-shift feed, at 0.2 V from VDD
+at ss_cold, took a further 3 to 5%. The sinking half is now sensed by a low-voltage diode with
+the same cascode gate as its copy into z, and the copies were widened so that both stay in
+saturation. The DC gain at 20 uA now lies between -0.4 and +0.2 dB at the four corners.
+
+Unbalanced class-AB pair
+------------------------
+
+The follower that sets the sinking half's source node runs at 0.25 V of V_DS while the sinking
+device runs at 0.8 V, so at zero input the sinking half carries 13% more than the sourcing half.
+The odd symmetry of the class-AB pair is then lost and the second harmonic at the summing node
+rises above the third. Cascoding the follower's feed and narrowing the flipped follower's shunt
+(which raises the follower's drain) removed half of the second harmonic. The rest needs the
+follower and the sinking device at equal V_DS, which the flipped follower cannot give at ff_cold,
+where its drain is referred to VSS and its source to VCM. THD stays over its limit and is listed
+as pending.
+
+Series gate too resistive at ss_cold
+------------------------------------
+
+A series transmission gate on nfet_01v8 read 163 Ohm at ss_cold with both ends at mid-supply,
+because its threshold there is 0.79 V (test block bench). The gate is now nfet_01v8_lvt at
+0.35 um, 184 um wide, which reads 25 Ohm at ss_cold and 35 Ohm at ss_hot.
