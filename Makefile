@@ -3,7 +3,7 @@ CONFIG := signoff/priphase.toml
 BENCHES := ac tune psrr thd noise power func stab dcgain spur
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup sim test pytest signoff pending headroom blocks plots clean
+.PHONY: setup sim test pytest signoff pending headroom blocks plots datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -26,7 +26,7 @@ pending:
 
 # least saturation margin over every device at ss_cold, 2, 10 and 50 uA, +-50 mV at the input
 headroom:
-	signoff sim $(CONFIG) ac --corner ss_cold --at ibias=2u,10u,50u
+	-signoff sim $(CONFIG) ac --corner ss_cold --at ibias=2u,10u,50u
 	$(PYTHON) -m model.headroom build/signoff/priphase.sim.ac/spec/ac/ss_cold_ibias_* | tee build/headroom.txt
 
 # block testbenches of the buffer and of the test block, every corner, plain ngspice
@@ -38,3 +38,6 @@ plots:
 
 clean:
 	rm -rf build
+
+datasheet:
+	$(PYTHON) -m model.datasheet

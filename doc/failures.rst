@@ -70,3 +70,39 @@ Series gate too resistive at ss_cold
 A series transmission gate on nfet_01v8 read 163 Ohm at ss_cold with both ends at mid-supply,
 because its threshold there is 0.79 V (test block bench). The gate is now nfet_01v8_lvt at
 0.35 um, 184 um wide, which reads 25 Ohm at ss_cold and 35 Ohm at ss_hot.
+
+Buffer overshoot and the compensation zero
+------------------------------------------
+
+A plain MIM from the follower's drain to VSS left the flipped follower overshooting 40 to 80%
+for a 10 mV step (buffer testbench). A series resistance in the MIM's return, made by a diode fed
+from the buffer's bias so that the zero follows IBIAS, brought it to 13 to 18%; a faster level
+shift (1.5 times IBIAS) and a smaller shunt brought the buffer alone under 8% at every corner.
+Halving the diode's current to save power took the section in test mode back to 27%, so the
+diode runs at three times IBIAS.
+
+Buffer power
+------------
+
+The first buffer drew 8.8 times IBIAS besides three times IBIAS through its bias pin, and the
+section read 0.638 mW at tt and 20 uA (power bench) against 0.55 mW. The bias pin now takes
+IBIAS/2 and the buffer's pmos copies are ratioed from it, and the level shift runs at 1.5 times
+IBIAS. The section reads 0.532 mW.
+
+Buffer supply rejection at ss_cold
+----------------------------------
+
+With 0.5 um pmos sources in the buffer the section read 28.2 dB of supply rejection at ss_cold
+and 20 uA (psrr bench), while the summing node alone read 49 dB: the follower's source changed
+its current with VDD through its output conductance and moved OUT with it. The follower's
+source and its bias diode are now 1 um long, which gives 34.9 dB there. The zero's feed had to
+follow, and at 0.5 um its copies had carried twice their nominal current.
+
+Level-shift feed at 50 uA
+-------------------------
+
+At ss_cold and 50 uA the level-shift node of the conveyor sits 0.15 V below VDD, the pmos
+copy that feeds it leaves saturation, and VDD ripple reaches the sourcing half of the x port.
+Supply rejection there is 19.1 dB (psrr bench, own row at 50 uA). A longer feed device changed
+its current against the unit reference and moved the DC gain by 0.7 dB between corners, so it
+was taken back. The row is listed as pending.

@@ -162,11 +162,7 @@ def phase_from_crossings(t, vin, vout, freq, periods):
 
 def thd_pct(t, v, f0, periods, nharm=9):
     """100 * sqrt(sum of harmonics 2..nharm squared) / fundamental, over the last `periods` periods."""
-    t = _time(t)
-    v = _series("signal", v)
-    _same_length(t, v)
-    f0 = _positive("fundamental frequency", f0)
-    periods = _count("periods", periods)
+    t, v, f0, periods = _periodic_inputs(t, v, f0, periods)
     nharm = _count("nharm", nharm)
     if nharm < 2:
         raise ValueError("nharm must be at least 2")
@@ -189,12 +185,8 @@ def spur_dbc(t, v, f0, f_aggressor, periods):
     number of aggressor periods. Lines are searched below the Nyquist frequency
     of the mean time step in the window.
     """
-    t = _time(t)
-    v = _series("signal", v)
-    _same_length(t, v)
-    f0 = _positive("fundamental frequency", f0)
+    t, v, f0, periods = _periodic_inputs(t, v, f0, periods)
     f_aggressor = _positive("aggressor frequency", f_aggressor)
-    periods = _count("periods", periods)
 
     aggressor_cycles = periods * f_aggressor / f0
     aggressor_bin = round(aggressor_cycles)
@@ -218,6 +210,13 @@ def spur_dbc(t, v, f0, f_aggressor, periods):
     }
     candidates = [line for line in candidates if 0 < line < nyquist_bin and line != periods]
     return float(20 * math.log10(max(lines[line] for line in candidates) / fundamental))
+
+
+def _periodic_inputs(t, v, f0, periods):
+    t = _time(t)
+    v = _series("signal", v)
+    _same_length(t, v)
+    return t, v, _positive("fundamental frequency", f0), _count("periods", periods)
 
 
 def _is_number(token):

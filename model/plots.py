@@ -16,8 +16,10 @@ RUNS = Path("build/signoff/priphase.sim.tune/spec/tune")
 
 
 def simulate():
+    """signoff sim exits non-zero when a bias other than the rows' misses a row's limit, so its
+    status is not used; every run's own data file is read below and a missing one fails."""
     subprocess.run(["signoff", "sim", "signoff/priphase.toml", "tune", "--corner", "tt",
-                    "--at", "ibias=" + ",".join(BIASES)], check=True)
+                    "--at", "ibias=" + ",".join(BIASES)], check=False)
 
 
 def main():

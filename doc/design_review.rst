@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design by three passes that had only the specification and the
+plan, and a second reading of the plan added three cases (S1 to S3). The table keeps each
+failing case, its severity, the fix, and the test or run that covers it. Figures are from the
+schematic; "sign-off run" is ``signoff run signoff/priphase.toml`` on the tree committed with
+this file, and each figure names its bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - R1
+     - The x port is driven at its sources, so body effect gives 1/Rx = gm (1 + eta) against a
+       plain gm in the transconductor, and a follower with its body on VSS has a gain of 0.82 to
+       0.85. The DC gain reads 1.3 to 1.9 dB high and the buffer loses 1.5 dB.
+     - serious
+     - Every nfet whose source follows the signal (x-port follower, the level-shift diodes, the
+       sinking device, the transconductor pair, the buffer follower, the series gate) sits in an
+       isolated p-well with its body on its source. The buffer's level shift keeps its body on
+       VSS, because it sits inside the flipped follower's loop and its well capacitance raised
+       the overshoot from 12% to 19%.
+     - Rows flat_max and flat_min. DC gain at 10 kHz and 20 uA (ac bench, sign-off run): -0.11
+       dB at tt, -0.34 at ss_cold, -0.34 at ss_hot, +0.13 at ff_cold. Buffer gain over +-50 mV
+       (buffer bench): -0.33 dB at fast process, 105 C, 1.98 V, 2 uA.
+   * - R2
+     - At ss_cold a pfet_01v8_lvt needs 0.68 to 0.85 V of V_SG, so any pfet source at VCM, x,
+       y, NC or NO leaves the device below it in triode.
+     - serious
+     - No pfet has its source at VCM, x, y, NC or NO. The x port is nfet_01v8_lvt only, its
+       sourcing current is sensed by folding, its sinking half by a pmos diode on VDD.
+     - ``make headroom`` (outside CI; ac bench at ss_cold, +-50 mV at the input, switches and
+       devices without current left out). Least V_DS - V_DSAT: 14 mV at 2 uA (conveyor's pmos
+       sensing diode), 43 mV at 10 uA (same device), -78 mV at 50 uA (conveyor's flipped-follower
+       shunt). The 50 mV target is not met yet.
+   * - R3
+     - Above f90 the capacitor loads the source with about 1/(2 gm), so 100 Ohm and a 50 Ohm
+       gate cost more than 1 dB at 20 MHz at ss_cold and ff_cold.
+     - serious
+     - C is 5 pF with every current halved; the series gate is nfet_01v8_lvt, 184 um at
+       0.35 um, 25 Ohm at ss_cold.
+     - Rows flat_max and flat_min. Gain at 20 MHz and 20 uA (ac bench, sign-off run): +0.14 dB
+       at tt, -0.06 at ss_cold, +0.08 at ss_hot, +0.16 at ff_cold. Series gate 19, 25, 35 and 11
+       Ohm at tt, ss_cold, ss_hot, ff_cold (test block testbench).
+   * - R4
+     - The THD window was set at tt, but at ff_cold the 4 MHz bias falls and THD estimates reach
+       1.3 to 2.8%.
+     - serious
+     - Tuning is judged at ff_cold and ss_hot; the inversion level was set for tuning range.
+       THD is not fixed yet.
+     - Row thd: 4.18% at ff_cold with the search ending at 9.8 uA, 2.26% at tt (thd bench,
+       sign-off run). Listed as pending.
+   * - R5
+     - H = +j at f90, so a bench reading the lag between zero crossings reads -90 on a correct
+       section, and an unsigned reading passes a section of the wrong sign.
+     - serious
+     - Phase is the signed phase of OUT against INP, 180 at DC and 90 at f90, in tune, func and
+       the measurement code.
+     - Unit tests: a lagging section must not read 90 degrees and has no f90, a lagging
+       transient reads negative phase. Row function: 89.8 to 89.9 degrees at every corner.
+   * - R6
+     - A DC-gain read with +-20 mV steps is not small-signal at 2 uA and reads 9 to 15% high.
+     - serious
+     - The read uses +-5 mV steps.
+     - dcgain bench, no mismatch, 20 uA: 0.988 at tt, 0.962 at ss_cold, 0.962 at ss_hot, 1.017
+       at ff_cold.
+   * - R7
+     - VCM carries about 60 uA peak and enters H with 2 gm Z_VCM; from a plain divider its ripple
+       would reach OUT almost whole.
+     - serious
+     - VCM stays a pin with its drive stated (10 Ohm or less, ripple under 0.2 mV, see S3).
+     - Transfer from VCM ripple to OUT at 1 MHz (psrr bench, sign-off run): +5.7 dB (1.93 times)
+       at tt and 20 uA, +1.7 to +3.7 dB at 2 uA. Row psrr_vcm.
+   * - R8
+     - At 2 uA the buffer's shunt carries the load's 30 uA against a 6 uA follower and
+       overshoots 50 to 65%.
+     - minor
+     - The flipped follower is compensated by a MIM with a series diode whose resistance tracks
+       IBIAS, sized at 2 uA and ss_cold.
+     - Row stability: 11.9% at worst (ff_cold), 9.1% at tt (stab bench, sign-off run).
+   * - R9
+     - Block parameters of the same corner make model_fp pass almost by construction.
+     - minor
+     - The model bench will also print the error of a prediction from typical parameters.
+     - Not built yet: the model is listed as pending.
+   * - R10
+     - VCM on the positive input and the inverted output make a negative conductance at NO.
+     - minor
+     - NO on the positive input, the output sinks gm (V_NO - V_CM).
+     - Row transconductor_sign (gmblock bench): the current into NO falls by 140 uS (ss_hot) to
+       185 uS (ff_cold) per volt on NO.
+   * - S1
+     - In a flipped follower the follower's V_DS is V_GS(shunt) + V_GS(follower) - VCM, about
+       zero at fast process, 105 C, 1.98 V and 2 uA, where no corner looks. The case held for
+       the plan.
+     - serious
+     - A wide nfet level shift between the follower's drain and the shunt's gate.
+     - Row buffer_hot_fast (buffer bench, fast process, 105 C, 1.98 V, 2 uA): 117 mV of
+       V_DS - V_DSAT over +-50 mV.
+   * - S2
+     - Supply rejection is judged at 20 uA alone, while the admittance at NO falls with bias.
+       The case held in part: 2 uA reads 34.6 dB at ss_hot, close to the limit, and 50 uA fails
+       for another cause, the level-shift feed in the conveyor running out of headroom.
+     - serious
+     - Rows psrr_low_bias and psrr_high_bias with the locked limit.
+     - psrr bench, sign-off run: 34.6 dB at 2 uA (met), 19.1 dB at 50 uA and ss_cold (missed,
+       pending).
+   * - S3
+     - The 0.5 mV of VCM ripple that the plan allowed uses the whole supply-rejection budget.
+       The case held: at tt and 20 uA, 50 mV on VDD leaves 34 uV and 0.5 mV on VCM leaves
+       0.97 mV at OUT, 34 dB together.
+     - serious
+     - The datasheet allows 0.2 mV of ripple on VCM for 50 mV on VDD; the psrr bench adds it in
+       the worst phase.
+     - Row psrr_vcm: 41.5 dB at tt and 20 uA, 31.8 dB at ss_cold and 20 uA, 18.6 dB at ss_cold
+       and 50 uA (missed, pending).
