@@ -52,17 +52,33 @@ at ss_cold, took a further 3 to 5%. The sinking half is now sensed by a low-volt
 the same cascode gate as its copy into z, and the copies were widened so that both stay in
 saturation. The DC gain at 20 uA now lies between -0.4 and +0.2 dB at the four corners.
 
-Unbalanced class-AB pair
-------------------------
+Unbalanced class-AB pair and THD
+--------------------------------
+
+THD is over its limit at every corner (1.73% to 4.18%, thd bench). Three attempts are recorded here.
 
 The follower that sets the sinking half's source node runs at 0.25 V of V_DS while the sinking
 device runs at 0.8 V, so at zero input the sinking half carries 13% more than the sourcing half.
 The odd symmetry of the class-AB pair is then lost and the second harmonic at the summing node
-rises above the third. Cascoding the follower's feed and narrowing the flipped follower's shunt
-(which raises the follower's drain) removed half of the second harmonic. The rest needs the
-follower and the sinking device at equal V_DS, which the flipped follower cannot give at ff_cold,
-where its drain is referred to VSS and its source to VCM. THD stays over its limit and is listed
-as pending.
+rises above the third. At ff_cold the follower's drain, referred to VSS, sits at its source,
+which is referred to VCM, and the follower leaves saturation.
+
+1. Cascoding the follower's feed and narrowing the flipped follower's shunt, which raises the
+   follower's drain, took THD at the summing node from 2.8% to 2.1% at tt and 14 uA (conveyor
+   and transconductor alone). This is in the design: the thd bench reads 2.26% at tt and 4.18%
+   at ff_cold.
+2. A level shift (an lvt follower on a unit of current) between the flipped follower's drain and
+   its shunt, with 0.3 pF on that drain for the loop's stability, puts the follower at 0.45 to
+   1.2 V of V_DS at every corner. A sign-off run of that variant read THD of 1.71% at tt, 2.66%
+   at ss_cold, 1.26% at ss_hot and 3.47% at ff_cold, but supply rejection at 2 uA fell to
+   33.8 dB at ss_hot, under its own row's 34 dB, and power rose to 0.539 mW. It was not taken.
+3. Splitting the distortion at tt and 14 uA (conveyor and transconductor alone) with one block
+   replaced by an ideal transconductance: the real conveyor alone gives 1.0% and the real
+   transconductor alone 1.45%, mostly third harmonic. The differential pair runs in moderate
+   inversion at the 4 MHz bias, because its W/L is set by tune_high at ss_hot and 50 uA.
+   Degeneration small enough to keep tune_high (at most about 1.3 kOhm a unit) would lower the
+   pair's third harmonic by about 12% only. More current at a lower W/L would linearise the pair
+   but does not fit the power limit with the present buffer.
 
 Series gate too resistive at ss_cold
 ------------------------------------

@@ -40,7 +40,7 @@ layout yet), from `signoff run signoff/priphase.toml` on this commit. Worst corn
 | tune_low, f90 at 2 uA | at most 1.5 MHz | 1.06 MHz | ff_cold | met |
 | tune_high, f90 at 50 uA | at least 6 MHz | 6.92 MHz | ss_hot | met |
 | psrr, 50 mV at 1 MHz on VDD, 20 uA | at least 34 dB | 34.9 dB | ss_cold | met |
-| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 4.18% | ff_cold | missed (1.73% at tt) |
+| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 4.18% | ff_cold | missed (2.26% at tt) |
 | noise, 10 kHz to 20 MHz, 20 uA (.noise estimate) | at most 300 uVrms | 199 uVrms | ss_hot | met |
 | power, 20 uA | at most 0.55 mW | 0.532 mW | tt | met |
 | function_typical, phase at f90, 20 uA | 87 to 93 deg | 89.9 deg | tt | met |
