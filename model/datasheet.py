@@ -66,6 +66,14 @@ does not cover.
 """
 
 TAIL = """
+## Typical response
+
+Schematic, tt, 1.8 V, 27 C, tune bench, IBIAS from 2 to 50 uA (made by `make plots`).
+
+![Gain and phase of OUT against INP](response_tt.png)
+
+![f90 against IBIAS](tuning_tt.png)
+
 ## Layout
 
 No block is drawn yet, so there is no layout picture and every figure above is from the
