@@ -2,6 +2,8 @@
 
 * input leg, stacked diodes; the pin is the cascode gate line, so cascoded copies see exactly the diode v_ds
 * lvt cascode keeps the pin below 1.4 V at ss_cold and 50 uA
+* units are nfet 16/2 and pfet 32/2 at ibias/4: 2 um long so that copies anywhere from 0.2 to 1.2 V of v_ds
+* agree within a few percent, w/l 8 and 16 for a v_dsat near 0.1 V at 12.5 uA
 xci1 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xci2 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xci3 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -27,7 +29,7 @@ xnt2 tail vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 xnt3 tail vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnt4 tail vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* constant sink at the summing node, balances the fold source
+* constant sink at the summing node, balances the fold source; no cascode, because no sits at vcm, near the units' own v_gs
 xns1 sink vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns2 sink vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns3 sink vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -43,7 +45,7 @@ xpu biasu vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64
 xpq qcas vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpqc biasq vpc qcas vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* fold source, four units
+* fold source, four units, so the fold stays on up to four times the follower rest current
 xpf1 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpf2 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpf3 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -1,23 +1,27 @@
 .subckt conveyor vdd vss y x z u q fold vpc
 
 * y follower, flipped so that s sinks the loop current at a fixed v_gs
+* gm unit: w/l 5 holds f90 above 6 MHz at ss_hot and 50 uA, 1 um against dibl between loop devices
 xmf q y s s sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* shunt, narrow so that q, and with it the follower's v_ds, sits high
+* shunt, narrow so that q, and with it the follower's v_ds, sits high, yet wide enough for 40 uA at ss_cold
 xmsh s q vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* translinear level shift, unit devices at the gm density
+* translinear level shift, two gm units at the loop current, so u sits one v_gs above y
 xma a a s s sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmb u u a a sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * x port
-* source follower into x, one unit
+* source follower into x, one gm unit at a quarter of ibias, half of one pair side
 xmu fold u x x sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* mirror of the sinking half: gate on x, source on s, one unit
+* sinking half: gate on x, source on s, one gm unit, closes the translinear loop with xmf
 xmn nn x s s sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * sinking half, sensed at nn by a low-voltage diode so that its v_ds matches the cascoded copy into z
+* 16/0.5 keeps v_dsat near 0.1 V at 12 uA, 0.5 um keeps the mirror pole above 200 MHz at 20 uA
 xpn nd nn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascode of the sensing diode, same size as the one on the copy into z
 xpnc nn vpc nd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* copy for the sink at x; only the dc balance at vcm depends on it
 xpn2 dd nn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * long channel, because md sits at vcm and dd at one v_gs
 xdd dd dd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -27,7 +31,7 @@ xmd x dd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sinking half sourced into z through a cascode
 xpn3 zc nn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpn3c z vpc zc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* folding cascode, passes the fold current less the follower current to z
+* folding cascode, passes the fold current less the follower current to z, wide for v_dsat at 40 uA
 xpc z vpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * isolated p-well to deep n-well junctions, 0.28 fF/um2 and 0.3 fF/um at 0.9 V reverse
