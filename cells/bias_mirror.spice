@@ -1,5 +1,7 @@
 .subckt bias_mirror vdd vss ibias vnb vpc tail sink ibuf biasu biasq biasf
 
+* cascodes everywhere are 8/0.5: short, because they only need a v_dsat under 0.15 V at 12.5 uA
+
 * input leg, stacked diodes; the pin is the cascode gate line, so cascoded copies see exactly the diode v_ds
 * lvt cascode keeps the pin below 1.4 V at ss_cold and 50 uA
 * units are nfet 16/2 and pfet 32/2 at ibias/4: 2 um long so that copies anywhere from 0.2 to 1.2 V of v_ds
@@ -13,11 +15,11 @@ xni2 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 xni3 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xni4 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* pmos cascode gate, a sixteenth of the unit w/l at one unit
+* pmos cascode gate, a diode of a sixteenth of the unit w/l on one nmos unit
 xpcd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnpc vpc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* pmos line, low-voltage diode so that its v_sd matches the copies near vdd
+* pmos line, one unit fed by one nmos unit, low-voltage diode so that its v_sd matches the copies near vdd
 xpd pd vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpdc vpb vpc pd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcf vpb ibias nfd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -35,7 +37,7 @@ xns2 sink vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 xns3 sink vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns4 sink vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* buffer bias, half the input, not ratio critical
+* buffer bias, half the input (two units' w at the unit length), not ratio critical
 xcb ibuf ibias nb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnb nb vnb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 

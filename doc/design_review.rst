@@ -25,7 +25,7 @@ this file, and each figure names its bench and corner.
        sinking device, the transconductor pair, the buffer follower, the series gate) sits in an
        isolated p-well with its body on its source. The buffer's level shift keeps its body on
        VSS, because it sits inside the flipped follower's loop and its well capacitance raised
-       the overshoot from 12% to 19%.
+       the overshoot from 12% to 19% (stab bench on a copy with the well).
      - Rows flat_max and flat_min. DC gain at 10 kHz and 20 uA (ac bench, sign-off run): -0.11
        dB at tt, -0.34 at ss_cold, -0.34 at ss_hot, +0.13 at ff_cold. Buffer gain over +-50 mV
        (buffer bench): -0.33 dB at fast process, 105 C, 1.98 V, 2 uA.

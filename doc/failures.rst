@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each entry gives what went wrong in the schematic, why, and what was changed. Figures come from
-schematic runs of the named bench; block-level runs are plain ngspice decks of the blocks alone.
+Each entry gives what went wrong in the schematic, why, and what was changed. Every figure is
+from the schematic. A figure that names a bench comes from that bench of the project at the
+design's state of the time. A figure marked "core deck" comes from a plain ngspice deck of the
+bias mirror, conveyor and transconductor alone, INP driven through 100 Ohm and the capacitor from
+INP to the summing node, which was run while designing and is not kept in the project.
 
 Leaking well junction model
 ---------------------------
@@ -10,7 +13,7 @@ Leaking well junction model
 The p-well to deep n-well junction was first modelled with the kit's
 sky130_fd_pr__model__parasitic__diode_pw2dn on every isolated well. Inside the conveyor the
 operating point then showed about 0.8 uA leaving the node between the two level-shift diodes
-through a junction biased 0.9 V in reverse. The same diode alone, and the same circuit with a
+through a junction biased 0.9 V in reverse (core deck, operating point at tt). The same diode alone, and the same circuit with a
 0 V source in series with the diode, showed picoamperes. The operating point with the diode
 connected directly is wrong, so every well junction is now a linear capacitor estimated at
 0.9 V of reverse bias (0.28 fF/um2 and 0.3 fF/um). The drawn and extracted layout replaces these
@@ -30,7 +33,7 @@ Channel-length modulation in the unit devices
 
 With 0.5 um pmos and 1 um nmos units the copies differed from the reference by 7 to 46%, because
 their drains sat anywhere between 0.2 V and 1.2 V from the rail. The conveyor's follower feed
-carried 8 uA for a 5.5 uA reference and the z output was unbalanced. The units are now 2 um
+carried 8 uA for a 5.5 uA reference (core deck, tt, 20 uA) and the z output was unbalanced. The units are now 2 um
 long (nmos 16/2, pmos 32/2), the pmos reference is a low-voltage diode under a cascode so that
 its drain sits where the copies sit, and the follower feed is cascoded.
 
@@ -45,12 +48,13 @@ leaves the fold source and the cascodes in saturation from 2 to 50 uA at ss_cold
 DC gain 0.8 to 1.5 dB low
 -------------------------
 
-The first complete core read a DC gain of -0.8 dB at tt and -1.5 dB at ss_cold at 20 uA
-(ac bench). The copy of the sinking half into z ran at 0.36 V of V_DS while its diode ran at
+The first complete core read a DC gain at the summing node of -0.8 dB at tt and -1.5 dB at
+ss_cold at 20 uA (core deck, 10 kHz). The copy of the sinking half into z ran at 0.36 V of V_DS while its diode ran at
 0.85 V, so the copy delivered 9% less than the diode; the level-shift feed, at 0.2 V from VDD
 at ss_cold, took a further 3 to 5%. The sinking half is now sensed by a low-voltage diode with
 the same cascode gate as its copy into z, and the copies were widened so that both stay in
-saturation. The DC gain at 20 uA now lies between -0.4 and +0.2 dB at the four corners.
+saturation. The DC gain from the source to OUT at 20 uA now lies between -0.34 and +0.13 dB at
+the four corners (ac bench, gain at 10 kHz, sign-off run).
 
 Unbalanced class-AB pair and THD
 --------------------------------
@@ -64,15 +68,15 @@ rises above the third. At ff_cold the follower's drain, referred to VSS, sits at
 which is referred to VCM, and the follower leaves saturation.
 
 1. Cascoding the follower's feed and narrowing the flipped follower's shunt, which raises the
-   follower's drain, took THD at the summing node from 2.8% to 2.1% at tt and 14 uA (conveyor
-   and transconductor alone). This is in the design: the thd bench reads 2.26% at tt and 4.18%
+   follower's drain, took THD at the summing node from 2.8% to 2.1% at tt and 14 uA (core
+   deck). This is in the design: the thd bench reads 2.26% at tt and 4.18%
    at ff_cold.
 2. A level shift (an lvt follower on a unit of current) between the flipped follower's drain and
    its shunt, with 0.3 pF on that drain for the loop's stability, puts the follower at 0.45 to
    1.2 V of V_DS at every corner. A sign-off run of that variant read THD of 1.71% at tt, 2.66%
    at ss_cold, 1.26% at ss_hot and 3.47% at ff_cold, but supply rejection at 2 uA fell to
    33.8 dB at ss_hot, under its own row's 34 dB, and power rose to 0.539 mW. It was not taken.
-3. Splitting the distortion at tt and 14 uA (conveyor and transconductor alone) with one block
+3. Splitting the distortion at tt and 14 uA (core deck with the level shift of attempt 2) with one block
    replaced by an ideal transconductance: the real conveyor alone gives 1.0% and the real
    transconductor alone 1.45%, mostly third harmonic. The differential pair runs in moderate
    inversion at the 4 MHz bias, because its W/L is set by tune_high at ss_hot and 50 uA.
@@ -109,7 +113,7 @@ Buffer supply rejection at ss_cold
 ----------------------------------
 
 With 0.5 um pmos sources in the buffer the section read 28.2 dB of supply rejection at ss_cold
-and 20 uA (psrr bench), while the summing node alone read 49 dB: the follower's source changed
+and 20 uA (psrr bench), while the same run probed at the summing node read 49 dB: the follower's source changed
 its current with VDD through its output conductance and moved OUT with it. The follower's
 source and its bias diode are now 1 um long, which gives 34.9 dB there. The zero's feed had to
 follow, and at 0.5 um its copies had carried twice their nominal current.
@@ -120,5 +124,5 @@ Level-shift feed at 50 uA
 At ss_cold and 50 uA the level-shift node of the conveyor sits 0.15 V below VDD, the pmos
 copy that feeds it leaves saturation, and VDD ripple reaches the sourcing half of the x port.
 Supply rejection there is 19.1 dB (psrr bench, own row at 50 uA). A longer feed device changed
-its current against the unit reference and moved the DC gain by 0.7 dB between corners, so it
-was taken back. The row is listed as pending.
+its current against the unit reference and spread the DC gain at 20 uA over 0.7 dB between
+corners (core deck), so it was taken back. The row is listed as pending.
