@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/priphase.toml
 BENCHES := ac tune psrr thd noise power func stab dcgain spur
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# klayout.db lives in the EDA tools' Python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: setup sim test pytest signoff pending headroom blocks plots datasheet clean
+.PHONY: setup sim test pytest signoff pending layout layout-png blocks plots datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -18,16 +20,18 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@cat signoff/pending
 
-# least saturation margin over every device at ss_cold, 2, 10 and 50 uA, +-50 mV at the input
-headroom:
-	-signoff sim $(CONFIG) ac --corner ss_cold --at ibias=2u,10u,50u
-	$(PYTHON) -m model.headroom build/signoff/priphase.sim.ac/spec/ac/ss_cold_ibias_* | tee build/headroom.txt
+# drawn blocks into build/gds
+layout:
+	$(LAYOUT_PYTHON) layout/core.py build/gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/gds/section_cap.gds doc/layout_section_cap.png
 
 # block testbenches of the buffer and of the test block, every corner, plain ngspice
 blocks:

@@ -1,4 +1,4 @@
-.subckt bias_mirror vdd vss ibias vnb vpc tail sink ibuf biasu biasq biasf
+.subckt bias_mirror vdd vss ibias vnb vpc tail sink ibuf biasu biasq biasr biasf
 
 * cascodes everywhere are 8/0.5: short, because they only need a v_dsat under 0.15 V at 12.5 uA
 
@@ -42,10 +42,12 @@ xcb ibuf ibias nb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=
 xnb nb vnb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * conveyor level shift and flipped follower, one unit each
-* the follower's feed is cascoded, because q sits a volt below vdd and the unit's output resistance unbalances the class-ab pair
+* no cascode on the follower's feed, because q sits as little as 0.2 V below vdd at ss_cold and 50 uA
+* the feed is 6 um long instead, because its output conductance carried vdd ripple into the follower at 2 uA
 xpu biasu vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpq qcas vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpqc biasq vpc qcas vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpq biasq vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
+* sink of the follower's level shift
+xnr biasr vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * fold source, four units, so the fold stays on up to four times the follower rest current
 xpf1 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58

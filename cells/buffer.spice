@@ -3,28 +3,25 @@
 * bias diode, half a unit, takes ibias/2 from ibn
 xpd ibn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* follower source, 3 units so it copies 3 x ibias
+* follower source, 2 units so it copies 2 x ibias
 * unit width holds vdsat near 0.2 V at 50 uA per unit, for headroom at ss and 1.62 V
 * 1 um long, because the follower's current, and with it out, moves with the source's output conductance
 xp1a x ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xp1b x ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xp1c x ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * level shift bias, half a unit gives ibias/2 into the nfet diode
 xp3 nb ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * long diode so the copies below match at low current
 xn4 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* three copies sink 1.5 x ibias through the level shift
+* two copies sink ibias through the level shift
 xn5a y nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn5b y nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn5c y nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* compensation zero, fed with 3 x ibias
+* compensation zero, fed with 2 x ibias
 * the diode at z sets the series resistance 1/gm, which tracks ibias, so the
 * zero follows the loop over the whole bias range
 xpza z ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpzb z ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpzc z ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * w/l 20 in total, weak inversion at 2 uA and moderate at 50 uA
 xnza z z vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnzb z z vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -34,7 +31,7 @@ xnzd z z vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps
 xcc x z sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * follower, isolated p-well tied to out
-* 50 um total holds out near 0.18 V at 150 uA and ss_cold, l 0.5 keeps cin under 20 fF
+* 50 um total holds out near 0.19 V at 100 uA and ss_cold, l 0.5 keeps cin under 20 fF
 xm1a x in out out sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1b x in out out sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm1c x in out out sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

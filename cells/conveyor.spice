@@ -1,10 +1,15 @@
-.subckt conveyor vdd vss y x z u q fold vpc
+.subckt conveyor vdd vss y x z u q r fold vpc
 
 * y follower, flipped so that s sinks the loop current at a fixed v_gs
 * gm unit: w/l 5 holds f90 above 6 MHz at ss_hot and 50 uA, 1 um against dibl between loop devices
 xmf q y s s sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* shunt, narrow so that q, and with it the follower's v_ds, sits high, yet wide enough for 40 uA at ss_cold
-xmsh s q vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* level shift from q to the shunt's gate, one gm unit on a unit of current, body on its source
+* without it the follower's v_ds, v_gs(shunt) + v_gs(follower) - vcm, is gone at fast process, 105 C and 1.98 V
+xls vdd q r r sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* gate capacitance on q, the loop's dominant pole, because the level shift adds a pole at r
+xcq vss q vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* shunt, wide so that q stays under the feed's headroom at ss_cold and 50 uA
+xmsh s r vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * translinear level shift, two gm units at the loop current, so u sits one v_gs above y
 xma a a s s sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -39,6 +44,7 @@ xpc z vpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.
 cwell_s s vdd 16f
 cwell_a a vdd 9f
 cwell_x x vdd 9f
+cwell_r r vdd 9f
 
 * wire loads
 cw_s s vss 3f
@@ -48,4 +54,5 @@ cw_nd nd vss 2f
 cw_dd dd vss 2f
 cw_fold fold vss 3f
 cw_q q vss 2f
+cw_r r vss 2f
 .ends

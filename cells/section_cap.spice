@@ -6,10 +6,6 @@ xunit2 top bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xunit3 top bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xunit4 top bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
-* bottom plate to substrate
-* The kit's model leaves this out. A 2 by 2 array 2 um apart with 0.14 um of metal3 margin is a 52 um plate
-* (2704 um2, 208 um), taken at the nominal metal3 to substrate figures of the kit's Magic extraction rules
-* (12.37 aF/um2 area, 40.99 aF/um perimeter).
-cbottom bot vss 42f
-
+* vss reaches only the substrate tap ring of the layout, where the extraction puts the bottom
+* plate's capacitance to the substrate
 .ends

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what went wrong in the schematic, why, and what was changed. Every figure is
-from the schematic. A figure that names a bench comes from that bench of the project at the
+Each entry gives what went wrong in the schematic or the layout, why, and what was changed.
+Every figure is from the schematic unless its entry names an extraction. A figure that names a bench comes from that bench of the project at the
 design's state of the time. A figure marked "core deck" comes from a plain ngspice deck of the
 bias mirror, conveyor and transconductor alone, INP driven through 100 Ohm and the capacitor from
 INP to the summing node, which was run while designing and is not kept in the project.
@@ -126,3 +126,13 @@ copy that feeds it leaves saturation, and VDD ripple reaches the sourcing half o
 Supply rejection there is 19.1 dB (psrr bench, own row at 50 uA). A longer feed device changed
 its current against the unit reference and spread the DC gain at 20 uA over 0.7 dB between
 corners (core deck), so it was taken back. The row is listed as pending.
+
+Top plate sheet counted as wiring
+---------------------------------
+
+The first drawing of section_cap covered the four units and the gaps with one metal4 sheet.
+Magic's extraction (``signoff extract signoff/section_cap.toml section_cap``) then gave 228 fF
+of wiring between top and bot, 4.6% of the array, because it counts metal4 over capm as metal4
+to metal3 overlap although the capm plate lies between them. Each unit's top plate is now
+contacted by two via3 columns under metal4 stripes, which a bar in the gap joins, and the same
+extraction gives 55 fF.

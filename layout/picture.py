@@ -1,0 +1,23 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+
+def main(gds, png, size=720):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#000000")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, size, size)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
