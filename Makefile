@@ -33,9 +33,9 @@ layout:
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/gds/section_cap.gds doc/layout_section_cap.png
 
-# block testbenches of the buffer and of the test block, every corner, plain ngspice
+# block testbenches, every corner and crossing, plain ngspice
 blocks:
-	$(PYTHON) -m model.blocks benches/buffer_block.sp benches/test_block_block.sp
+	$(PYTHON) -m model.blocks benches/buffer_block.sp benches/test_block_block.sp benches/conveyor_block.sp benches/transconductor_block.sp
 
 plots:
 	$(PYTHON) -m model.plots

@@ -32,9 +32,18 @@ foreach offset -50m 0 50m
       set worst = "$dev at $offset"
     end
   end
-  foreach dev xdut.xconveyor.xpn xdut.xconveyor.xpnc xdut.xconveyor.xpn2 xdut.xconveyor.xpn3 xdut.xconveyor.xpn3c xdut.xconveyor.xpc xdut.xgm.xp1a xdut.xgm.xp1c xdut.xgm.xp2a xdut.xgm.xp2c xdut.xbias.xpf1 xdut.xbias.xpu xdut.xbias.xpq xdut.xbuffer.xp1a xdut.xbuffer.xpza
+  foreach dev xdut.xconveyor.xpc xdut.xbias.xpf1 xdut.xbias.xpu xdut.xbias.xpq xdut.xbuffer.xp1a xdut.xbuffer.xpza
     set vds = "@m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]"
     set vdsat = "@m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+    let margin = abs($vds) - abs($vdsat)
+    if margin < least
+      let least = margin
+      set worst = "$dev at $offset"
+    end
+  end
+  foreach dev xdut.xconveyor.xpn xdut.xconveyor.xpnc xdut.xconveyor.xpn2 xdut.xconveyor.xpn3 xdut.xconveyor.xpn3c xdut.xgm.xp1a xdut.xgm.xp1c xdut.xgm.xp2a xdut.xgm.xp2c
+    set vds = "@m.{$dev}.msky130_fd_pr__pfet_01v8[vds]"
+    set vdsat = "@m.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]"
     let margin = abs($vds) - abs($vdsat)
     if margin < least
       let least = margin

@@ -1,4 +1,4 @@
-.subckt bias_mirror vdd vss ibias vnb vpc tail sink ibuf biasu biasq biasr biasf
+.subckt bias_mirror vdd vss ibias vnb vpc vps tail sink ibuf biasu biasq biasr biasf
 
 * cascodes everywhere are 8/0.5: short, because they only need a v_dsat under 0.15 V at 12.5 uA
 
@@ -19,8 +19,12 @@ xni4 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 xpcd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnpc vpc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* cascode gate of the pfet_01v8 mirrors, a diode of a sixteenth of their cascodes' w/l on one nmos unit
+xpsd vps vps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+xnps vps vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * pmos line, one unit fed by one nmos unit, low-voltage diode so that its v_sd matches the copies near vdd
-xpd pd vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpd pd vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 xpdc vpb vpc pd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcf vpb ibias nfd vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnf nfd vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -31,11 +35,16 @@ xnt2 tail vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 xnt3 tail vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnt4 tail vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* constant sink at the summing node, balances the fold source; no cascode, because no sits at vcm, near the units' own v_gs
-xns1 sink vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xns2 sink vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xns3 sink vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xns4 sink vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* constant sink at the summing node, balances the fold source
+* cascoded from the ibias line like the input leg, so that the units' drains sit at the diode's v_ds
+xns1 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xns2 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xns3 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xns4 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnsc1 sink ibias sinkc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsc2 sink ibias sinkc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsc3 sink ibias sinkc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsc4 sink ibias sinkc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * buffer bias, half the input (two units' w at the unit length), not ratio critical
 xcb ibuf ibias nb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -43,21 +52,16 @@ xnb nb vnb vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=
 
 * conveyor level shift and flipped follower, one unit each
 * no cascode on the follower's feed, because q sits as little as 0.2 V below vdd at ss_cold and 50 uA
-* the feed is 6 um long instead, because its output conductance carried vdd ripple into the follower at 2 uA
-xpu biasu vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpu biasu vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 xpq biasq vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 * sink of the follower's level shift
 xnr biasr vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * fold source, four units, so the fold stays on up to four times the follower rest current
-xpf1 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf2 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf3 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpf4 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpf1 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
+xpf2 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
+xpf3 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
+xpf4 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 
 * wire loads
-cw_ibias ibias vss 20f
-cw_vnb vnb vss 20f
-cw_vpb vpb vss 20f
-cw_vpc vpc vss 10f
 .ends

@@ -1,4 +1,4 @@
-.subckt conveyor vdd vss y x z u q r fold vpc
+.subckt conveyor vdd vss y x z u q r fold vpc vps
 
 * y follower, flipped so that s sinks the loop current at a fixed v_gs
 * gm unit: w/l 5 holds f90 above 6 MHz at ss_hot and 50 uA, 1 um against dibl between loop devices
@@ -22,20 +22,21 @@ xmu fold u x x sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=1
 xmn nn x s s sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * sinking half, sensed at nn by a low-voltage diode so that its v_ds matches the cascoded copy into z
-* 16/0.5 keeps v_dsat near 0.1 V at 12 uA, 0.5 um keeps the mirror pole above 200 MHz at 20 uA
-xpn nd nn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pfet_01v8, because the lvt device needs only 0.09 V of v_sg at fast process and 105 C, which leaves its cascode no room
+* 16/0.5 keeps v_dsat near 0.1 V at 12 uA, 0.5 um keeps the mirror pole near 100 MHz at 20 uA
+xpn nd nn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * cascode of the sensing diode, same size as the one on the copy into z
-xpnc nn vpc nd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpnc nn vps nd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * copy for the sink at x; only the dc balance at vcm depends on it
-xpn2 dd nn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpn2 dd nn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * long channel, because md sits at vcm and dd at one v_gs
 xdd dd dd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd x dd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * inverted z
 * sinking half sourced into z through a cascode
-xpn3 zc nn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpn3c z vpc zc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpn3 zc nn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpn3c z vps zc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * folding cascode, passes the fold current less the follower current to z, wide for v_dsat at 40 uA
 xpc z vpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by three passes that had only the specification and the
 plan, and a second reading of the plan added three cases (S1 to S3). The table keeps each
 failing case, its severity, the fix, and the test or run that covers it. Figures are from the
-schematic; "sign-off run" is ``signoff run signoff/priphase.toml`` on the tree committed with
-this file, and each figure names its bench and corner.
+schematic. In this first table "sign-off run" is ``signoff run signoff/priphase.toml`` on the
+first cut on transistors (commit d070915, four corners), and each figure names its bench and
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +109,8 @@ this file, and each figure names its bench and corner.
        The case held in part: 2 uA reads 34.6 dB at ss_hot, close to the limit, and 50 uA fails
        for another cause, the level-shift feed in the conveyor running out of headroom.
      - serious
-     - Rows psrr_low_bias and psrr_high_bias with the locked limit.
+     - Rows psrr_low_bias and psrr_high_bias, since replaced by the locked row psrr at 2, 20
+       and 50 uA.
      - psrr bench, sign-off run: 34.6 dB at 2 uA (met), 19.1 dB at 50 uA and ss_cold (missed,
        pending).
    * - S3
@@ -120,3 +122,97 @@ this file, and each figure names its bench and corner.
        the worst phase.
      - Row psrr_vcm: 41.5 dB at tt and 20 uA, 31.8 dB at ss_cold and 20 uA, 18.6 dB at ss_cold
        and 50 uA (missed, pending).
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read as netlists and run with its benches at the locked
+corners and at crossings of the specification's ranges (C1 to C12). The table gives each case,
+its fix, and the row or run that covers it now. Figures are from ``signoff run
+signoff/priphase.toml`` on the tree committed with this file: the schematic, with section_cap
+drawn and extracted, at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - C1
+     - The conveyor's flipped follower keeps 12 mV of V_DS at fast process, 105 C, 1.98 V and
+       2 uA, and the section is dead there.
+     - serious
+     - An lvt source follower on a unit of current between the follower's drain and the
+       shunt's gate, with a 2/2 nfet gate on q as the loop's dominant pole.
+     - Row stability at ff_hot: 9.5% (stab bench). Follower margin 0.13 V at ff_hot and
+       2 uA (operating-point probe). Row function at ff_hot: 89.9 degrees.
+   * - C2
+     - The summing node rests up to 15 mV from VCM at the first four corners and 31 to 46 mV
+       at fast process and 105 C.
+     - serious
+     - Rows rest_offset (every corner, 2, 20, 50 uA) and rest_offset_hot_fast_low_supply,
+       from a transient after a supply ramp. Not met at ff_hot, where the low-voltage pmos
+       cascodes leave saturation.
+     - rest bench: 7.3 mV at most at tt, ss_cold, ss_hot and ff_cold; 35.2 mV at ff_hot and
+       2 uA, 30.8 mV at 1.62 V. Listed.
+   * - C3
+     - THD 1.7 to 4.2% at the first four corners and 11.2% at ff_hot, from the mismatch of the
+       pair's tanh law against the x port's class-AB law and the low inversion level.
+     - serious
+     - A transconductor with the x port's own law was built and run (THD attempt 4 of the
+       design failures); it lowered the third harmonic but not THD, because the summing
+       node's rest offset drives the copy off balance. The differential pair stays.
+     - Row thd: 1.05% at ss_hot to 3.54% at ff_cold (thd bench). Listed after five attempts.
+   * - C4
+     - The level shift of THD attempt 2 was set aside for 0.2 dB of supply rejection.
+     - serious
+     - The level shift is in the design (C1) and the supply rejection at 2 uA was mended by
+       a 96/6 follower feed.
+     - Row psrr at 2 uA: 35.4 dB at worst (ss_hot).
+   * - C5
+     - Supply rejection at ss_cold and 50 uA is 19.1 dB.
+     - serious
+     - Row psrr locked at 2, 20 and 50 uA. At 50 uA the buffer now adds most of the ripple.
+     - Row psrr: 22.2 dB at ss_cold and 23.3 dB at ss_hot, at 50 uA (psrr bench). Listed.
+   * - C6
+     - The buffer takes about 60% of the current.
+     - minor
+     - Follower, zero and level shift at 2, 2 and 1 x IBIAS.
+     - Row power: 0.442 mW at tt and 20 uA (power bench). Row stability: 13.4% at ff_cold.
+   * - C7
+     - The flat rows under 30 mismatch samples read -0.88 dB at worst.
+     - minor
+     - Rows flat_max_mismatch and flat_min_mismatch. The units are not resized yet.
+     - -1.19 dB and +1.01 dB in one sample each (ac bench, 30 samples at tt). Listed.
+   * - C8
+     - A fault planted in the conveyor's schematic no longer reaches a drawn conveyor.
+     - serious
+     - The conveyor is not drawn yet, so z_mirror_ratio still patches its schematic; it must
+       patch the layout script too once the conveyor is drawn.
+     - Fault z_mirror_ratio caught by flat_min. Listed as fault_z_mirror_layout.
+   * - C9
+     - Block testbenches exist for the buffer and the test block only, with the kit by an
+       absolute path.
+     - minor
+     - Block testbenches at the crossings, run by ``make blocks``.
+     - The table of those runs is the crossing table in doc/.
+   * - C10
+     - Drawn cells hold ideal wire and well estimates, which LVS rejects.
+     - serious
+     - section_cap is drawn and holds devices only; its VSS port is a substrate tap ring.
+     - Configuration section_cap: DRC, LVS and cap_pf (4.47 to 5.67 pF over the corners,
+       extracted).
+   * - C11
+     - Headroom at ss_cold is spent (-78 mV at 50 uA).
+     - serious
+     - Row headroom at ss_cold and ff_hot, 2, 10 and 50 uA.
+     - headroom bench: 17 mV at ss_cold and 2 uA, 48 mV at 10 uA, -19 mV at 50 uA (the feed of
+       the level-shift diodes); -202 to -524 mV at ff_hot (low-voltage pmos cascodes). Listed.
+   * - C12
+     - The offset and THD at fast process, 105 C and 1.62 V fall on no corner.
+     - minor
+     - Rows rest_offset_hot_fast_low_supply and thd_hot_fast_low_supply.
+     - 30.8 mV and 1.96% (rest and thd benches). Listed.

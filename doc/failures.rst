@@ -136,3 +136,82 @@ of wiring between top and bot, 4.6% of the array, because it counts metal4 over 
 to metal3 overlap although the capm plate lies between them. Each unit's top plate is now
 contacted by two via3 columns under metal4 stripes, which a bar in the gap joins, and the same
 extraction gives 55 fF.
+
+Conveyor dead at fast process, 105 C and 1.98 V
+-----------------------------------------------
+
+With the first five corners locked, the fast and hot corner at 1.98 V read 100% overshoot
+and 11.2% THD (stab and thd benches). The conveyor's flipped follower left its follower
+V_GS(shunt) + V_GS(follower) - VCM of V_DS, 12 mV there at 2 uA, and the summing node sat
+835 mV above VCM. A folded follower was tried first, with q one pmos V_SG below VDD from a
+pmos sensor whose current a nmos mirror took to the shunt. That loop has one inversion too
+many, so it is positive feedback, and the operating point latched with q at VDD and the
+follower off (operating point at tt, 2 uA, follower current 5 aA). The follower now drives the
+shunt through an lvt source follower on a unit of current (the level shift of THD attempt 2
+below), which keeps 0.13 V of margin on the follower at fast process, 105 C, 1.98 V and 2 uA.
+Without more capacitance on q that loop rang, and stab read 43% to 166% and thd 12% to 19%,
+so a 2/2 nfet gate on q makes q the loop's dominant pole. Stability is now 13.4% at worst
+(ff_cold).
+
+Supply rejection at 2 uA after the level shift
+----------------------------------------------
+
+The level shift raises q, so the follower's feed lost its cascode, and at 2 uA supply
+rejection fell to 33.2 dB at ss_hot and 33.3 dB at ff_hot (psrr bench). Probing the summing
+node with one device at a time fed from a clean supply showed the feed's output conductance
+as the largest path (summing node from -34.7 dB to -48.0 dB). The feed is now 96/6, the unit's
+W/L at three times its length, and 2 uA reads 35.4 dB at worst (ss_hot).
+
+Supply rejection at 50 uA in the buffer
+---------------------------------------
+
+At ss_cold and 50 uA the summing node carries -33.9 dB of the ripple but OUT carries -21 to
+-25 dB (psrr bench with NO probed), so the buffer adds it. With the drain of its level shift
+on a clean supply OUT read -41.9 dB, and with the follower's pmos feed on a clean supply
+-45.3 dB. Three changes were run and none reached 34 dB: the level shift at 1 um (24.7 dB), a
+third shunt device (26.4 dB), and every pmos of the buffer at twice its width for a lower
+V_DSAT (23.7 dB). The row psrr is listed at 50 uA.
+
+Buffer current
+--------------
+
+The buffer carried 3 x IBIAS in its follower and in its compensation zero and 1.5 x IBIAS in
+its level shift, about 60% of the section's current. These are now 2, 2 and 1 x IBIAS, and
+the section reads 0.442 mW at tt and 20 uA (power bench) with 13.4% overshoot at worst (stab
+bench). The buffer follower's margin at fast process, 105 C, 1.98 V and 2 uA fell from 117 mV
+to 72 mV (row buffer_hot_fast).
+
+Distortion with a class-AB transconductor
+-----------------------------------------
+
+Two more THD attempts were made after the follower's headroom fix, at the state of the level
+shift above.
+
+4. A transconductor with the conveyor's own class-AB law: a copy of the x port with NO on its
+   follower, VCM on its x node and its inverted z into NO, fed by its own copies of the
+   conveyor's feeds. At low frequency the two laws then cancel for any odd law. THD read 2.07%
+   at tt, 2.38% at ss_cold, 1.59% at ss_hot, 3.56% at ff_cold and 2.25% at ff_hot (thd bench),
+   against 1.27% (ss_hot) to 4.14% (ff_hot) with the differential pair in the same state. At
+   the summing node at tt the third
+   harmonic fell from 1.63% to 1.07%, but the second rose to 1.77%, 2.93% at ff_cold, because
+   the summing node rests a few millivolts from VCM and the transconductor copy then works off
+   balance while the conveyor does not. The copy also peaked the gain at 20 MHz (1.0 dB at
+   ff_hot, ac bench), took 0.07 mW more, and moved the DC gain to -0.38 dB at tt. It was not
+   taken.
+5. The same with the fold sources and sinks at 8 x IBIAS/4 instead of 4, to rule out the fold
+   running dry at the class-AB peaks. The summing node then rested 16 mV from VCM at tt and the
+   second harmonic rose to 2.78% at tt and 4.80% at ff_cold, so the fold was not the cause.
+
+The remaining THD is 1.05% at ss_hot, 1.83% at tt and 3.54% at ff_cold (thd bench), with the
+differential pair. The harmonics at the summing node at tt are 0.83% second and 1.63% third.
+
+Low-voltage cascodes at fast process and 105 C
+----------------------------------------------
+
+The rest offset of the summing node reads 35.2 mV at ff_hot and 2 uA and 14.7 mV at 20 uA
+(rest bench), against 7.3 mV at most at the other corners. There the pfet_01v8_lvt needs only
+0.18 V of V_SG at the unit's density, and the cascodes of the low-voltage diodes fall out of
+saturation, the headroom bench reading -202 to -524 mV on them. At ff_hot and 2 uA the copy of
+the sensing diode into z carries 0.95 uA for the diode's 0.69 uA. A narrower diode for the
+cascode gate line (1/2 instead of 2/2) moved the offset the wrong way, to 40.5 mV, and was
+taken back. The rows rest_offset and headroom are listed.

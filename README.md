@@ -29,31 +29,46 @@ current) let a tester predict f90 without measuring phase at 4 MHz.
 
 ## Results
 
-Every figure below is from the schematic (cells with estimated junction and wire loads, no
-layout yet), from `signoff run signoff/priphase.toml` on this commit. Worst corner over tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C) and ff_cold (1.98 V, -40 C).
+Every figure below is from `signoff run signoff/priphase.toml` on this commit, the worst over
+the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold
+(1.98 V, -40 C) and ff_hot (1.98 V, 105 C). The conveyor, transconductor, bias mirror, buffer
+and test block are simulated from their schematics with estimated junction and wire loads.
+section_cap is drawn and its extracted netlist (capacitance only) is simulated. The conveyor,
+transconductor and bias mirror are not drawn yet, so no row has a figure on the extracted core.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Schematic, worst | Where | Extracted core | Status |
+|---|---|---|---|---|---|
+| flat_max, gain 10 kHz to 20 MHz, 20 uA | at most 1.0 dB | 0.46 dB | ff_hot | not drawn | met |
+| flat_min, gain 10 kHz to 20 MHz, 20 uA | at least -1.0 dB | -0.38 dB | ss_hot | not drawn | met |
+| tune_low, f90 at 2 uA | at most 1.5 MHz | 1.05 MHz | ff_cold | not drawn | met |
+| tune_high, f90 at 50 uA | at least 6 MHz | 6.75 MHz | ss_hot | not drawn | met |
+| psrr, 50 mV at 1 MHz on VDD, 2, 20, 50 uA | at least 34 dB | 22.2 dB | ss_cold, 50 uA | not drawn | missed (35.4 dB at 2 uA, 37.3 dB at 20 uA) |
+| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 3.54% | ff_cold | not drawn | missed (1.83% at tt) |
+| noise, 10 kHz to 20 MHz, 20 uA (.noise estimate) | at most 300 uVrms | 201 uVrms | ff_hot | not drawn | met |
+| power, 20 uA | at most 0.55 mW | 0.442 mW | tt | not drawn | met |
+| function_typical, phase at f90, 20 uA | 87 to 93 deg | 89.9 deg | tt | not drawn | met |
+| function, phase at f90, 20 uA | 87 to 93 deg | 89.9 deg | ff_cold | not drawn | met |
+| stability, overshoot at 2, 20, 50 uA | at most 20% | 13.4% | ff_cold | not drawn | met |
+| model_fp, model_phase | 8%, 3 deg | | | | model not built |
+| flat_max_mismatch, 30 samples, 20 uA | at most 1.0 dB | 1.01 dB | tt | not drawn | missed |
+| flat_min_mismatch, 30 samples, 20 uA | at least -1.0 dB | -1.19 dB | tt | not drawn | missed |
+| dc_gain_sigma (stretch), 30 samples | at most 0.02 | 0.053 | tt | not drawn | missed |
+| spur (stretch), 25 MHz square on VDD | at most -50 dBc | -40.2 dBc | tt | not drawn | missed |
+
+The project adds rows of its own:
+
+| Row | Limit | Schematic, worst | Where | Status |
 |---|---|---|---|---|
-| flat_max, gain 10 kHz to 20 MHz, 20 uA | at most 1.0 dB | 0.14 dB | ff_cold | met |
-| flat_min, gain 10 kHz to 20 MHz, 20 uA | at least -1.0 dB | -0.34 dB | ss_cold | met |
-| tune_low, f90 at 2 uA | at most 1.5 MHz | 1.06 MHz | ff_cold | met |
-| tune_high, f90 at 50 uA | at least 6 MHz | 6.92 MHz | ss_hot | met |
-| psrr, 50 mV at 1 MHz on VDD, 20 uA | at least 34 dB | 34.9 dB | ss_cold | met |
-| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 4.18% | ff_cold | missed (2.26% at tt) |
-| noise, 10 kHz to 20 MHz, 20 uA (.noise estimate) | at most 300 uVrms | 199 uVrms | ss_hot | met |
-| power, 20 uA | at most 0.55 mW | 0.532 mW | tt | met |
-| function_typical, phase at f90, 20 uA | 87 to 93 deg | 89.9 deg | tt | met |
-| function, phase at f90, 20 uA | 87 to 93 deg | 89.8 deg | ff_cold | met |
-| stability, overshoot at 2, 20, 50 uA | at most 20% | 11.9% | ff_cold | met |
-| model_fp, model_phase | 8%, 3 deg | | | model not built |
-| dc_gain_sigma (stretch), 30 samples | at most 0.02 | 0.041 | tt | missed |
-| spur (stretch), 25 MHz square on VDD | at most -50 dBc | -35.0 dBc | ss_cold | missed |
+| psrr_vcm, 50 mV on VDD and 0.2 mV on VCM in phase | at least 34 dB | 21.4 dB | ss_cold, 50 uA | missed |
+| rest_offset, NO against VCM after a supply ramp, 2, 20, 50 uA | within 10 mV | 35.2 mV | ff_hot, 2 uA | missed (7.3 mV at the other corners) |
+| rest_offset_hot_fast_low_supply, ff_hot at 1.62 V | within 10 mV | 30.8 mV | 2 uA | missed |
+| thd_hot_fast_low_supply, ff_hot at 1.62 V | at most 1.5% | 1.96% | | missed |
+| headroom, least V_DS - V_DSAT of the signal path, +-50 mV | at least 50 mV | -524 mV | ff_hot, 50 uA | missed (17 mV at ss_cold, 2 uA) |
+| buffer_hot_fast, buffer follower margin at ff, 105 C, 1.98 V, 2 uA | at least 50 mV | 72 mV | | met |
+| transconductor_sign, fall of the output current per volt | at least 1 uS | 140 uS | ss_hot | met |
 
-The project adds its own rows: supply rejection at 2 uA (34.6 dB, met) and at 50 uA (19.1 dB at
-ss_cold, missed), supply rejection with 0.2 mV of VCM ripple added in phase (18.6 dB at ss_cold
-and 50 uA, missed), the buffer follower's saturation margin at fast process, 105 C, 1.98 V and
-2 uA (117 mV, met), and the sign of the transconductor's output conductance (140 uS, met).
+The drawn capacitor has its own configuration, signoff/section_cap.toml (DRC in KLayout and
+Magic, LVS, and its capacitance of 4.47 to 5.67 pF over the corners, extracted, 2947 um2).
 Everything not met or not built yet is listed, with its reason, in signoff/pending, which CI
 prints.
 
@@ -67,7 +82,7 @@ is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on 
     make setup test    # install, run the unit tests, then the whole sign-off on every configuration
 
 `bash .ci/run` does the second line on a fresh machine and prints signoff/pending. Longer runs
-are make targets outside CI: `make headroom` (least saturation margin at ss_cold), `make blocks`
+are make targets outside CI: `make blocks`
 (block testbenches at every corner and crossing) and `make plots`.
 
 ## Layout of the project
@@ -76,7 +91,8 @@ are make targets outside CI: `make headroom` (least saturation margin at ss_cold
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; cells/priphase.spice only wires them |
 | benches/ | plain ngspice decks, one a sign-off bench, plus block testbenches |
-| model/ | measurement code used by the bench scripts, the headroom and block runners, plots |
+| model/ | measurement code used by the bench scripts, the block runner, plots |
+| layout/ | the klayout.db script that draws the core into build/gds/ (`make layout`) and its picture |
 | signoff/ | the configuration, the copy of the locked limits, the pending list |
 | tests/ | pytest, test cases, planted faults |
 | doc/ | datasheet, design review table, design failures, plots |
