@@ -14,10 +14,7 @@ vbuf mid ibuf 0
 vlevel mid biasr 0
 vfollow biasu mid 0
 vshift biasq mid 0
-
-* the fold source feeds a copy of the conveyor's folding cascode, which sets its v_sd as in the section
-xfold fold vpc biasf vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5
-vfold fold mid 0
+vfold biasf mid 0
 
 xbias vdd 0 ibias vnb vpc vps tail sink ibuf biasu biasq biasr biasf bias_mirror
 

@@ -4,8 +4,10 @@
 
 * input leg, stacked diodes; the pin is the cascode gate line, so cascoded copies see exactly the diode v_ds
 * lvt cascode keeps the pin below 1.4 V at ss_cold and 50 uA
-* units are nfet 16/2 and pfet 32/2 at ibias/4: 2 um long so that copies anywhere from 0.2 to 1.2 V of v_ds
-* agree within a few percent, w/l 8 and 16 for a v_dsat near 0.1 V at 12.5 uA
+* units are nfet 16/2 and pfet 96/6 at ibias/4, w/l 8 and 16 for a v_dsat near 0.1 V at 12.5 uA
+* the nfet is 2 um long so that copies anywhere from 0.2 to 1.2 V of v_ds agree within a few percent
+* the pfet is 6 um long because its output conductance carried vdd ripple into the conveyor at 2 uA,
+* and its area keeps the fold source and the feeds within the mismatch that the flat rows allow
 xci1 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xci2 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xci3 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -15,7 +17,7 @@ xni2 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 xni3 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xni4 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* pmos cascode gate, a diode of a sixteenth of the unit w/l on one nmos unit
+* pmos cascode gate, a diode of a sixteenth of the lvt copies' w/l on one nmos unit
 xpcd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnpc vpc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -63,5 +65,4 @@ xpf2 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd
 xpf3 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 xpf4 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 
-* wire loads
 .ends

@@ -4,17 +4,25 @@ from pathlib import Path
 import klayout.db as db
 
 # kit layers (gds layer, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
 TAP = (65, 44)
+POLY = (66, 20)
+NSDM = (93, 44)
 PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
 LICON = (66, 44)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
-TEXT = {MET1: (68, 5), MET3: (70, 5), MET4: (71, 5)}
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # mim unit, 24.85 um on a side in the schematic
 MIM_SIDE = 24.85
@@ -139,7 +147,285 @@ def section_cap(layout):
     return cell
 
 
-CELLS = {"section_cap": section_cap}
+# mos islands
+SD_WIDTH = 0.48
+ENDCAP = 0.13
+GATE_BAR_GAP = 0.4
+GATE_BAR_WIDTH = 0.5
+DIFF_CUT_END = 0.06
+LI_CUT_END = 0.08
+STRAP_WIDTH = 0.29
+STRAP_END = 0.06
+PAD_WIDTH = 0.33
+LI_LEAST_LENGTH = 0.4
+NPC_MARGIN = 0.1
+IMPLANT_MARGIN = 0.125
+LVTN_MARGIN = 0.3
+WELL_MARGIN = 1.0
+ISLAND_GAP = 1.0
+
+# routing channel
+VIA_SIZE = 0.15
+VIA_END = 0.085
+TRACK_WIDTH = 0.32
+TRACK_PITCH = 0.6
+TRACK_MARGIN = 0.2
+CHANNEL_CLEARANCE = 0.3
+TAP_CLEARANCE = 0.5
+CUT_CLEARANCE = 0.2
+TIE_CLEARANCE = 0.35
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def tap_strip(cell, x0, x1, y0, implant):
+    y1 = y0 + RING_WIDTH
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, implant, x0 - IMPLANT_MARGIN, y0 - IMPLANT_MARGIN, x1 + IMPLANT_MARGIN,
+         y1 + IMPLANT_MARGIN)
+    rect(cell, LI, x0, y0, x1, y1)
+    inset = (RING_WIDTH - LICON_SIZE) / 2
+    cuts(cell, LICON, x0 + CUT_CLEARANCE, y0 + inset, x1 - CUT_CLEARANCE, y1 - inset, LICON_SIZE,
+         LICON_SPACE)
+
+
+def tap_metal(cell, x0, x1, y0):
+    """metal1 on a stretch of tap strip"""
+    y1 = y0 + RING_WIDTH
+    rect(cell, MET1, x0, y0, x1, y1)
+    inset = (RING_WIDTH - MCON_SIZE) / 2
+    cuts(cell, MCON, x0 + CUT_CLEARANCE, y0 + inset, x1 - CUT_CLEARANCE, y1 - inset, MCON_SIZE,
+         MCON_SPACE)
+
+
+def span(length, fingers):
+    return fingers * (length + SD_WIDTH) + SD_WIDTH
+
+
+def cover(cell, layer, boxes, margin):
+    rect(cell, layer, min(box[0] for box in boxes) - margin, min(box[1] for box in boxes) - margin,
+         max(box[2] for box in boxes) + margin, max(box[3] for box in boxes) + margin)
+
+
+class Row:
+    """mos islands between a tap rail and the channel, base their diffusion edge on the channel"""
+
+    def __init__(self, cell, base, toward, rail, rail_centre, tracks, vias):
+        self.cell = cell
+        self.base = base
+        self.toward = toward
+        self.rail = rail
+        self.rail_centre = rail_centre
+        self.tracks = tracks
+        self.vias = vias
+
+    def bar(self, edge, away):
+        """gate bar beside a diffusion edge, away = +1 toward the channel and -1 toward the rail"""
+        step = self.toward * away
+        near = edge + step * GATE_BAR_GAP
+        far = near + step * GATE_BAR_WIDTH
+        return min(near, far), max(near, far)
+
+    def strap(self, centre, y0, y1, net):
+        """metal1 from a contact column to the rail or to the net's track, with its via"""
+        if net == self.rail:
+            y0, y1 = min(y0, self.rail_centre), max(y1, self.rail_centre)
+        else:
+            track = self.tracks[net]
+            reach = VIA_SIZE / 2 + VIA_END
+            y0, y1 = min(y0, track - reach), max(y1, track + reach)
+            rect(self.cell, VIA, centre - VIA_SIZE / 2, track - VIA_SIZE / 2, centre + VIA_SIZE / 2,
+                 track + VIA_SIZE / 2)
+            self.vias.setdefault(net, []).append(centre)
+        rect(self.cell, MET1, centre - STRAP_WIDTH / 2, y0, centre + STRAP_WIDTH / 2, y1)
+
+    def column(self, centre, y0, y1, net):
+        half = LICON_SIZE / 2
+        rows = cut_positions(y0 + DIFF_CUT_END, y1 - DIFF_CUT_END, LICON_SIZE, LICON_SPACE)
+        for y in rows:
+            rect(self.cell, LICON, centre - half, y, centre + half, y + LICON_SIZE)
+        li0, li1 = rows[0] - LI_CUT_END, rows[-1] + LICON_SIZE + LI_CUT_END
+        # a single cut leaves li just short of its least area
+        if li1 - li0 < LI_LEAST_LENGTH:
+            li0, li1 = li0 - LI_CUT_END / 2, li1 + LI_CUT_END / 2
+        rect(self.cell, LI, centre - half, li0, centre + half, li1)
+        rows = cut_positions(li0, li1, MCON_SIZE, MCON_SPACE)
+        for y in rows:
+            rect(self.cell, MCON, centre - half, y, centre + half, y + MCON_SIZE)
+        self.strap(centre, rows[0] - STRAP_END, rows[-1] + MCON_SIZE + STRAP_END, net)
+
+    def gate_contact(self, centre, bar, net):
+        """poly contact on a gate bar, strapped to the channel unless its net is the rail"""
+        middle = (bar[0] + bar[1]) / 2
+        half = LICON_SIZE / 2
+        rect(self.cell, LICON, centre - half, middle - half, centre + half, middle + half)
+        rect(self.cell, MCON, centre - half, middle - half, centre + half, middle + half)
+        pad = PAD_WIDTH / 2
+        rect(self.cell, LI, centre - pad, middle - pad, centre + pad, middle + pad)
+        # a dummy's contact lies under the rail strap of the column between its fingers
+        if net != self.rail:
+            reach = half + STRAP_END
+            self.strap(centre, middle - reach, middle + reach, net)
+
+    def island(self, x, width, length, nets, gates):
+        """one diffusion with len(gates) fingers and the source and drain nets between them"""
+        cell = self.cell
+        rail_edge = self.base - self.toward * width
+        y0, y1 = min(self.base, rail_edge), max(self.base, rail_edge)
+        pitch = length + SD_WIDTH
+        x1 = x + span(length, len(gates))
+        rect(cell, DIFF, x, y0, x1, y1)
+
+        for index, net in enumerate(nets):
+            self.column(x + SD_WIDTH / 2 + index * pitch, y0, y1, net)
+
+        # dummy gates on the rail side, all others on the channel side
+        for start, stop in runs(gates):
+            net = gates[start]
+            left = x + SD_WIDTH + start * pitch
+            right = x + SD_WIDTH + stop * pitch + length
+            if net == self.rail:
+                bar = self.bar(rail_edge, -1)
+                end = self.base + self.toward * ENDCAP
+                centres = [x + SD_WIDTH / 2 + index * pitch for index in range(start + 1, stop + 1)]
+            else:
+                bar = self.bar(self.base, 1)
+                end = rail_edge - self.toward * ENDCAP
+                centres = [left + index * pitch + length / 2 for index in range(stop - start + 1)]
+            for index in range(start, stop + 1):
+                finger = x + SD_WIDTH + index * pitch
+                rect(cell, POLY, finger, min(bar[0], end), finger + length, max(bar[1], end))
+            rect(cell, POLY, left, bar[0], right, bar[1])
+            middle = (bar[0] + bar[1]) / 2
+            rect(cell, NPC, left, middle - LICON_SIZE / 2 - NPC_MARGIN, right,
+                 middle + LICON_SIZE / 2 + NPC_MARGIN)
+            for centre in centres:
+                self.gate_contact(centre, bar, net)
+        return (x, y0, x1, y1)
+
+
+def runs(items):
+    """first and last index of each run of equal items"""
+    start = 0
+    for index in range(1, len(items) + 1):
+        if index == len(items) or items[index] != items[start]:
+            yield start, index - 1
+            start = index
+
+
+def units(order, source, gate, dummy, fingers):
+    """nets of a row of units that share their sources, two-finger dummies at both ends"""
+    nets, gates = [source], []
+    for drain in [dummy] + order + [dummy]:
+        count = 2 if drain == dummy else fingers
+        nets += [drain, source] * (count // 2)
+        gates += [dummy if drain == dummy else gate] * count
+    return nets, gates
+
+
+# nmos units 16/2 as two fingers, pmos units 96/6 as four, both rows in common centroid
+NMOS_ORDER = ["tail", "sinkc", "nb", "vnb", "tail", "sinkc", "vpc", "vnb", "nfd",
+              "biasr", "vnb", "vps", "sinkc", "tail", "vnb", "nb", "sinkc", "tail"]
+PMOS_ORDER = ["biasf", "biasf", "biasu", "pd", "biasq", "biasf", "biasf"]
+NMOS_WIDTH = 8.0
+NMOS_LENGTH = 2.0
+NMOS_FINGERS = 2
+PMOS_WIDTH = 24.0
+PMOS_LENGTH = 6.0
+PMOS_FINGERS = 4
+
+# lvt cascodes on ibias, 8/0.5 fingers
+CASCODES = [["vnb", "ibias", "vnb", "ibias", "vnb"], ["sinkc", "sink", "sinkc", "sink", "sinkc"],
+            ["nb", "ibuf", "nb"], ["nfd", "vpb"]]
+CASCODE_LENGTH = 0.5
+
+# single pmos after the units (width, length, source, drain, gate), all lvt but the last
+SINGLES = [(8.0, 0.5, "pd", "vpb", "vpc"), (2.0, 2.0, "vdd", "vpc", "vpc"),
+           (0.42, 1.0, "vdd", "vps", "vps")]
+
+# channel tracks from the nmos side up, the nets that both rows reach in the middle
+# Straps of the single pmos to vpc and vps would short to the cascode strap to vpb at the
+# same x, so the singles must stay clear of the cascodes in x.
+TRACKS = ["vnb", "tail", "sinkc", "sink", "biasr", "nb", "nfd", "ibuf", "ibias", "vps", "vpc",
+          "vpb", "pd", "biasq", "biasf", "biasu"]
+PORTS = ["ibias", "vnb", "vpc", "vps", "tail", "sink", "ibuf", "biasu", "biasq", "biasr", "biasf"]
+
+
+def bias_mirror(layout):
+    cell = layout.create_cell("bias_mirror")
+    vias = {}
+
+    # rows and channel
+    # The pmos fingers are too wide for one row of n-taps to keep every p-diffusion within 15 um
+    # (LU.3), so a second strip runs between their gate bars and the channel. Its li is tied to
+    # vdd only at the ends, because the straps into the channel cross it on metal1.
+    nmos_base = NMOS_WIDTH
+    first_track = nmos_base + GATE_BAR_GAP + GATE_BAR_WIDTH + CHANNEL_CLEARANCE + TRACK_WIDTH / 2
+    tracks = {net: first_track + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
+    channel_top = tracks[TRACKS[-1]] + TRACK_WIDTH / 2
+    rail_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
+    well_tap = snap(channel_top + CHANNEL_CLEARANCE)
+    pmos_base = well_tap + RING_WIDTH + rail_offset
+    vss_tap = nmos_base - NMOS_WIDTH - rail_offset - RING_WIDTH
+    vdd_tap = pmos_base + PMOS_WIDTH + rail_offset
+    nmos = Row(cell, nmos_base, 1, "vss", vss_tap + RING_WIDTH / 2, tracks, vias)
+    pmos = Row(cell, pmos_base, -1, "vdd", vdd_tap + RING_WIDTH / 2, tracks, vias)
+
+    # pmos units and singles
+    nets, gates = units(PMOS_ORDER, "vdd", "vpb", "vdd", PMOS_FINGERS)
+    lvt = [pmos.island(0, PMOS_WIDTH, PMOS_LENGTH, nets, gates)]
+    for index, (width, length, source, drain, gate) in enumerate(SINGLES):
+        gap = ISLAND_GAP if index < len(SINGLES) - 1 else 1.5 * ISLAND_GAP
+        lvt.append(pmos.island(lvt[-1][2] + gap, width, length, [source, drain], [gate]))
+    diode = lvt.pop()
+    pmos_right = diode[2]
+
+    # nmos units and cascodes under the pmos units, the wider gap clearing the lvt implant
+    nets, gates = units(NMOS_ORDER, "vss", "vnb", "vss", NMOS_FINGERS)
+    nmos_span = span(NMOS_LENGTH, len(gates)) + 1.5 * ISLAND_GAP + sum(
+        span(CASCODE_LENGTH, len(nets) - 1) + ISLAND_GAP for nets in CASCODES) - ISLAND_GAP
+    nmos_left = snap((lvt[0][2] - nmos_span) / 2)
+    unit_row = nmos.island(nmos_left, NMOS_WIDTH, NMOS_LENGTH, nets, gates)
+    x = unit_row[2] + 1.5 * ISLAND_GAP
+    cascodes = []
+    for nets in CASCODES:
+        gates = ["ibias"] * (len(nets) - 1)
+        cascodes.append(nmos.island(x, NMOS_WIDTH, CASCODE_LENGTH, nets, gates))
+        x = cascodes[-1][2] + ISLAND_GAP
+    nmos_right = cascodes[-1][2]
+
+    # implants, taps and well
+    cover(cell, NSDM, [unit_row] + cascodes, IMPLANT_MARGIN)
+    cover(cell, LVTN, cascodes, LVTN_MARGIN)
+    cover(cell, PSDM, lvt + [diode], IMPLANT_MARGIN)
+    cover(cell, LVTN, lvt, LVTN_MARGIN)
+    tap_strip(cell, nmos_left, nmos_right, vss_tap, PSDM)
+    tap_metal(cell, nmos_left, nmos_right, vss_tap)
+    label(cell, MET1, "vss", (nmos_left + nmos_right) / 2, vss_tap + RING_WIDTH / 2)
+    tie = TIE_CLEARANCE + RING_WIDTH
+    left, right = -tie, pmos_right + tie
+    tap_strip(cell, left, right, vdd_tap, NSDM)
+    tap_metal(cell, left, right, vdd_tap)
+    label(cell, MET1, "vdd", (left + right) / 2, vdd_tap + RING_WIDTH / 2)
+    tap_strip(cell, left, right, well_tap, NSDM)
+    for x in (left, right - RING_WIDTH):
+        tap_metal(cell, x, x + RING_WIDTH, well_tap)
+        rect(cell, MET1, x, well_tap, x + RING_WIDTH, vdd_tap + RING_WIDTH)
+    rect(cell, NWELL, left - WELL_MARGIN, well_tap - WELL_MARGIN, right + WELL_MARGIN,
+         vdd_tap + RING_WIDTH + WELL_MARGIN)
+
+    # channel tracks, ports labelled at their left ends
+    for net, centre in tracks.items():
+        x0, x1 = min(vias[net]) - TRACK_MARGIN, max(vias[net]) + TRACK_MARGIN
+        rect(cell, MET2, x0, centre - TRACK_WIDTH / 2, x1, centre + TRACK_WIDTH / 2)
+        if net in PORTS:
+            label(cell, MET2, net, x0 + TRACK_MARGIN / 2, centre)
+    return cell
+
+
+CELLS = {"section_cap": section_cap, "bias_mirror": bias_mirror}
 
 
 def main(arguments):

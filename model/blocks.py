@@ -19,11 +19,13 @@ JOBS = 2
 
 # transistor section, temperature, supply, resistor and capacitor corner
 CORNERS = {
+    # locked corners of signoff/priphase.limits.toml
     "tt": ("tt", 27, 1.8, "nom"),
     "ss_cold": ("ss", -40, 1.62, "high"),
     "ss_hot": ("ss", 105, 1.62, "high"),
     "ff_cold": ("ff", -40, 1.98, "low"),
     "ff_hot": ("ff", 105, 1.98, "low"),
+    # crossings inside the specification's ranges
     "ss_cold_high_supply": ("ss", -40, 1.98, "high"),
     "ff_hot_low_supply": ("ff", 105, 1.62, "low"),
     "ss_cold_low_passives": ("ss", -40, 1.62, "low"),
@@ -122,7 +124,10 @@ def run_corner(deck, corner, library, passives, cells):
 
 
 def table(deck, results):
-    lines = [f"Schematic, {deck.name} alone, plain ngspice.", "",
+    lines = [f"Schematic, {deck.name} alone, plain ngspice.",
+             "The combined library joins resistor and capacitor corners to tt transistors only, so every",
+             "ss or ff column with other than nom passives runs a section put together from the kit's",
+             f"include lines in {BUILD}/sky130_passives.lib.spice.", "",
              "| figure | " + " | ".join(CORNERS) + " |",
              "|---|" + "---|" * len(CORNERS)]
     settings = {

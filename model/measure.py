@@ -338,3 +338,55 @@ def _fundamental(lines, index):
     if not fundamental > 1e-9 * max(lines.max(), 1e-30):
         raise ValueError("no line at the fundamental frequency")
     return fundamental
+
+
+def read_show(path):
+    """Read the tables that ngspice 'show m : vds vdsat id' writes, one column a device.
+
+    Returns a list of (device, vds, vdsat, id). ngspice cuts device names to 21 characters.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror or error})") from error
+
+    devices, block = [], None
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0] == "model" or words[0].endswith(":"):
+            continue
+        if words[0] == "device":
+            if block is not None:
+                missing = ", ".join(k for k in ("vds", "vdsat", "id") if k not in block)
+                raise ValueError(f"{path}:{number}: the table before lacks {missing}")
+            block = {"device": words[1:]}
+            continue
+        if words[0] not in ("vds", "vdsat", "id"):
+            raise ValueError(f"{path}:{number}: unexpected line '{line.strip()}'")
+        if block is None:
+            raise ValueError(f"{path}:{number}: {words[0]} before any device line")
+        if len(words) - 1 != len(block["device"]):
+            raise ValueError(f"{path}:{number}: {len(words) - 1} values for {len(block['device'])} devices")
+        try:
+            block[words[0]] = [float(word) for word in words[1:]]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: '{line.strip()}' holds a value that is not a number") from None
+        if all(key in block for key in ("vds", "vdsat", "id")):
+            devices += list(zip(block["device"], block["vds"], block["vdsat"], block["id"]))
+            block = None
+    if block is not None:
+        raise ValueError(f"{path}: the last table lacks {', '.join(k for k in ('vds', 'vdsat', 'id') if k not in block)}")
+    if not devices:
+        raise ValueError(f"{path}: no device table")
+    return devices
+
+
+def least_margin(devices, skip=(), least_current=10e-9):
+    """Least |vds| - |vdsat| over devices carrying at least least_current, leaving out names
+    that contain any of skip. Returns (margin, device)."""
+    rows = [(abs(vds) - abs(vdsat), name) for name, vds, vdsat, current in devices
+            if abs(current) >= least_current and not any(part in name for part in skip)]
+    if not rows:
+        raise ValueError("no device carries current outside the skipped ones")
+    return min(rows)

@@ -100,11 +100,21 @@ def f90(args):
     return measure.f90(freq, out / inp) / 1e6
 
 
+def headroom(args):
+    devices = []
+    for file in args.files:
+        devices += measure.read_show(resolve(file))
+    margin, device = measure.least_margin(devices, args.skip)
+    print(f"least margin on {device}")
+    return 1e3 * margin
+
+
 FIGURES = {
     "thd": (thd, "thd_pct"),
     "phase": (phase, "phase_deg"),
     "spur": (spur, "spur_dbc"),
     "f90": (f90, "f90_mhz"),
+    "headroom": (headroom, "headroom_mv"),
 }
 
 
@@ -138,6 +148,11 @@ def parser():
     sub.add_argument("--periods", type=int, required=True, help="periods of f0 in the window")
 
     add("f90", "frequency in MHz where the phase of OUT against INP falls through +90 degrees", True)
+
+    sub = figures.add_parser("headroom", help="least |V_DS| - |V_DSAT| in mV over the devices that carry current")
+    sub.add_argument("--files", nargs="+", required=True, help="tables of 'show m : vds vdsat id', relative to $SIGNOFF_DIR when set")
+    sub.add_argument("--skip", nargs="*", default=[], help="parts of device names to leave out, e.g. switches in triode by design")
+    sub.add_argument("--name", default="headroom_mv", help="name printed before the figure")
     return top
 
 

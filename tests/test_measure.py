@@ -523,3 +523,76 @@ def test_cli_refuses_what_it_cannot_measure(tmp_path):
         assert result.returncode != 0, attempt
         assert result.stdout == "", attempt
         assert result.stderr.strip(), attempt
+
+
+# saturation margins from ngspice 'show m : vds vdsat id'
+# the case holds xa 350 mV, xb 120 mV, a switch in triode and xd with no current
+
+
+def test_show_tables_are_read_across_blocks():
+    devices = measure.read_show(CASES / "show_margins.txt")
+    assert [name for name, *_ in devices] == [
+        "m.xdut.xa.msky130_fd", "m.xdut.xb.msky130_fd", "m.xdut.xtest.xswitch",
+        "m.xdut.xc.msky130_fd", "m.xdut.xd.msky130_fd"]
+    assert devices[1][1:] == (-0.3, 0.18, -5e-6)
+
+
+def test_least_margin_leaves_out_switches_and_idle_devices():
+    devices = measure.read_show(CASES / "show_margins.txt")
+    margin, device = measure.least_margin(devices, skip=["xtest"])
+    assert device == "m.xdut.xb.msky130_fd"
+    assert margin == pytest.approx(0.12)
+
+
+def test_least_margin_counts_a_switch_that_is_not_skipped():
+    devices = measure.read_show(CASES / "show_margins.txt")
+    margin, device = measure.least_margin(devices)
+    assert device == "m.xdut.xtest.xswitch"
+    assert margin == pytest.approx(-0.0499)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_picks_the_worst_in_either_order(order):
+    devices = [("a", 0.5, 0.1, 1e-6), ("b", 0.2, 0.15, 1e-6), ("c", -0.9, -0.2, 1e-6)][::order]
+    assert measure.least_margin(devices) == (pytest.approx(0.05), "b")
+
+
+def test_least_margin_fails_when_nothing_is_left():
+    with pytest.raises(ValueError, match="no device"):
+        measure.least_margin([("m.xdut.xtest.xswitch", 0.1, 0.0, 1e-6)], skip=["xtest"])
+
+
+def test_show_table_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        measure.read_show(tmp_path / "absent.txt")
+
+
+def test_show_table_garbled_value_fails(tmp_path):
+    text = (CASES / "show_margins.txt").read_text().replace("0.450000", "0.45x", 1)
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="not a number"):
+        measure.read_show(path)
+
+
+def test_show_table_short_row_fails(tmp_path):
+    text = (CASES / "show_margins.txt").read_text().replace("0.180000              0.050000", "0.180000", 1)
+    path = tmp_path / "short.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="values for 3 devices"):
+        measure.read_show(path)
+
+
+def test_show_table_without_currents_fails(tmp_path):
+    lines = [line for line in (CASES / "show_margins.txt").read_text().splitlines() if "id " not in line]
+    path = tmp_path / "no_id.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="table before lacks id"):
+        measure.read_show(path)
+
+
+def test_show_table_empty_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("\n")
+    with pytest.raises(ValueError, match="no device table"):
+        measure.read_show(path)

@@ -1,0 +1,24 @@
+priphase transconductor alone, current into its output against the voltage on its positive input
+.param ibias=20u
+
+* supplies, tail sink and cascode line, as the bias mirror feeds them
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+itail tail 0 {ibias}
+ivps vps 0 {ibias/4}
+xpsd vps vps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+
+* inn and out held at mid-supply, inp about it
+vin inp mid dc 0
+vout out mid 0
+xgm vdd 0 inp mid out tail vps transconductor
+
+.control
+set num_threads=1
+dc vin -5m 5m 5m
+* i(vout) is the current the output pushes into the node, so it falls as inp rises
+let out_current = i(vout)
+let gm_us = -1e6*(out_current[2] - out_current[0])/(v(inp)[2] - v(inp)[0])
+print gm_us
+.endc
+.end
