@@ -425,7 +425,283 @@ def bias_mirror(layout):
     return cell
 
 
-CELLS = {"section_cap": section_cap, "bias_mirror": bias_mirror}
+DNWELL = (64, 18)
+
+# isolated p-wells in one deep n-well
+HOLE_MARGIN = 0.5
+HOLE_GAP = 1.0
+DNWELL_MARGIN = 1.5
+DNWELL_OVERLAP = 0.5
+RING_TAP_GAP = 0.5
+SUBSTRATE_GAP = 1.5
+# Magic draws p-well only within 0.55 um of diffusion and taps, so a hole's tap must lie within
+# 1.1 um of its island, or the devices' bodies float apart from the tap's net.
+HOLE_TAP_CLEARANCE = 0.1
+
+
+def frame(cell, layer, outer, holes):
+    """one shape over the outer box with the holes left open"""
+    region = db.Region(db.Box(*[dbu(value) for value in outer]))
+    for hole in holes:
+        region -= db.Region(db.Box(*[dbu(value) for value in hole]))
+    cell.shapes(cell.layout().layer(*layer)).insert(region)
+
+
+def chain(source, pairs, dummy, fingers=2):
+    """nets and gates of units (drain, gate) that share their sources, two-finger dummies at both ends"""
+    nets, gates = [source], []
+    for drain, gate in [(dummy, dummy)] + pairs + [(dummy, dummy)]:
+        count = 2 if drain == dummy else fingers
+        nets += [drain, source] * (count // 2)
+        gates += [gate] * count
+    return nets, gates
+
+
+def riser(row, centre, y, net):
+    """metal1 from y to the track of net, with its via, the row's own rail included"""
+    track = row.tracks[net]
+    reach = VIA_SIZE / 2 + VIA_END
+    rect(row.cell, VIA, centre - VIA_SIZE / 2, track - VIA_SIZE / 2, centre + VIA_SIZE / 2,
+         track + VIA_SIZE / 2)
+    row.vias.setdefault(net, []).append(centre)
+    rect(row.cell, MET1, centre - STRAP_WIDTH / 2, min(y, track - reach), centre + STRAP_WIDTH / 2,
+         max(y, track + reach))
+
+
+# lvt nfet units 5/1 as two fingers, each body group in its own hole, left to right
+# (body, [(drain, gate)]), xmb | xma xmf xmn | xmu | xls
+LOOP_WIDTH = 2.5
+LOOP_LENGTH = 1.0
+HOLES = [("a", [("u", "u")]), ("s", [("a", "a"), ("q", "y"), ("nn", "x")]),
+         ("x", [("fold", "u")]), ("r", [("vdd", "q")])]
+
+# nfets on the substrate (width, length, nets, gates): xdd and xmd, xmsh, xcq
+SUBSTRATE = [(4.0, 1.0, ["dd", "vss", "x"], ["dd", "dd"]),
+             (4.0, 1.0, ["vss", "s", "vss", "s", "vss"], ["r"] * 4),
+             (2.0, 2.0, ["vss", "vss"], ["q"])]
+SUBSTRATE_WIDTH = 4.0
+
+# pfets as 2/0.5 fingers, the sensing diode and its copies in common centroid
+MIRROR_ORDER = ["nd", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "nd"]
+SENSE_CASCODES = [["nd", "nn", "nd"], ["zc", "z", "zc"]]
+FOLD = ["fold", "z", "fold", "z", "fold", "z", "fold", "z", "fold"]
+PFET_WIDTH = 2.0
+PFET_LENGTH = 0.5
+# The pfets end this far short of the vdd bar, which puts the drain via of xmn on the nn track
+# midway between two gate vias of the mirror, where they would otherwise sit 0.17 um apart.
+PFET_BAR_GAP = 1.66
+
+# channel tracks from the nfet side up: nfet nets, shared nets, pfet nets
+# An nfet strap to a shared track would short to a pfet strap at the same x that reaches a
+# lower shared track, so the pfets stay clear of xdd and xmd, and xpc clear of xmn.
+CONVEYOR_TRACKS = ["vdd", "r", "q", "y", "s", "a", "u", "x", "fold", "nn", "dd", "nd", "zc", "z",
+                   "vps", "vpc"]
+CONVEYOR_PORTS = ["y", "x", "z", "u", "q", "r", "fold", "vpc", "vps"]
+
+
+def conveyor(layout):
+    cell = layout.create_cell("conveyor")
+    vias = {}
+
+    # rows and channel
+    base = 0.0
+    first_track = base + GATE_BAR_GAP + GATE_BAR_WIDTH + CHANNEL_CLEARANCE + TRACK_WIDTH / 2
+    tracks = {net: first_track + index * TRACK_PITCH for index, net in enumerate(CONVEYOR_TRACKS)}
+    channel_top = tracks[CONVEYOR_TRACKS[-1]] + TRACK_WIDTH / 2
+    rail_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
+    hole_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + HOLE_TAP_CLEARANCE
+    pfet_base = snap(channel_top + CHANNEL_CLEARANCE + GATE_BAR_GAP + GATE_BAR_WIDTH)
+    vss_tap = base - SUBSTRATE_WIDTH - rail_offset - RING_WIDTH
+    hole_tap = base - LOOP_WIDTH - hole_offset - RING_WIDTH
+    vdd_tap = pfet_base + PFET_WIDTH + rail_offset
+
+    # substrate nfets
+    substrate = Row(cell, base, 1, "vss", vss_tap + RING_WIDTH / 2, tracks, vias)
+    islands = []
+    x = 0.0
+    for width, length, nets, gates in SUBSTRATE:
+        islands.append(substrate.island(x, width, length, nets, gates))
+        x = islands[-1][2] + ISLAND_GAP
+    substrate_right = islands[-1][2]
+    cover(cell, NSDM, islands, IMPLANT_MARGIN)
+    tap_strip(cell, 0, substrate_right, vss_tap, PSDM)
+    tap_metal(cell, 0, substrate_right, vss_tap)
+    label(cell, MET1, "vss", substrate_right / 2, vss_tap + RING_WIDTH / 2)
+
+    # lvt units, one hole for each body net
+    x = substrate_right + SUBSTRATE_GAP + DNWELL_OVERLAP + DNWELL_MARGIN + HOLE_MARGIN
+    holes = []
+    for body, pairs in HOLES:
+        row = Row(cell, base, 1, body, hole_tap + RING_WIDTH / 2, tracks, vias)
+        nets, gates = chain(body, pairs, body)
+        island = row.island(x, LOOP_WIDTH, LOOP_LENGTH, nets, gates)
+        cover(cell, NSDM, [island], IMPLANT_MARGIN)
+        cover(cell, LVTN, [island], LVTN_MARGIN)
+        tap_strip(cell, island[0], island[2], hole_tap, PSDM)
+        tap_metal(cell, island[0], island[2], hole_tap)
+        # the body reaches its track on the column between the first dummy's fingers
+        riser(row, x + SD_WIDTH / 2 + LOOP_LENGTH + SD_WIDTH, row.rail_centre, body)
+        holes.append((island[0] - HOLE_MARGIN, hole_tap - HOLE_MARGIN, island[2] + HOLE_MARGIN,
+                      base + HOLE_MARGIN))
+        x = island[2] + 2 * HOLE_MARGIN + HOLE_GAP
+
+    # deep n-well, its n-well ring and tap, and the vdd bar up the right side
+    left, bottom = holes[0][0] - DNWELL_MARGIN, holes[0][1] - DNWELL_MARGIN
+    right, top = holes[-1][2] + DNWELL_MARGIN, holes[0][3] + DNWELL_MARGIN
+    rect(cell, DNWELL, left, bottom, right, top)
+    frame(cell, NWELL, (left - DNWELL_OVERLAP, bottom - DNWELL_OVERLAP, right + DNWELL_OVERLAP,
+                        top + DNWELL_OVERLAP), holes)
+    ring_tap = holes[0][1] - RING_TAP_GAP - RING_WIDTH
+    bar = holes[-1][2] + RING_TAP_GAP
+    tap_strip(cell, holes[0][0], bar + RING_WIDTH, ring_tap, NSDM)
+    tap_metal(cell, holes[0][0], bar + RING_WIDTH, ring_tap)
+    rect(cell, MET1, bar, ring_tap, bar + RING_WIDTH, vdd_tap + RING_WIDTH)
+
+    # pfets, right-aligned against the bar
+    pfet = Row(cell, pfet_base, -1, "vdd", vdd_tap + RING_WIDTH / 2, tracks, vias)
+    riser(pfet, bar + RING_WIDTH / 2, tracks["vdd"], "vdd")
+    nets, gates = units(MIRROR_ORDER, "vdd", "nn", "vdd", 2)
+    fingers = [len(gates)] + [len(nets) - 1 for nets in SENSE_CASCODES] + [len(FOLD) - 1]
+    length = sum(span(PFET_LENGTH, count) for count in fingers) + 3.5 * ISLAND_GAP
+    pfet_left = snap(bar - PFET_BAR_GAP - length)
+    regular = [pfet.island(pfet_left, PFET_WIDTH, PFET_LENGTH, nets, gates)]
+    for nets in SENSE_CASCODES:
+        regular.append(pfet.island(regular[-1][2] + ISLAND_GAP, PFET_WIDTH, PFET_LENGTH, nets,
+                                   ["vps"] * (len(nets) - 1)))
+    fold = pfet.island(regular[-1][2] + 1.5 * ISLAND_GAP, PFET_WIDTH, PFET_LENGTH, FOLD,
+                       ["vpc"] * (len(FOLD) - 1))
+    cover(cell, PSDM, regular + [fold], IMPLANT_MARGIN)
+    cover(cell, LVTN, [fold], LVTN_MARGIN)
+    tap_left = pfet_left - TIE_CLEARANCE
+    tap_strip(cell, tap_left, bar + RING_WIDTH, vdd_tap, NSDM)
+    tap_metal(cell, tap_left, bar + RING_WIDTH, vdd_tap)
+    label(cell, MET1, "vdd", (tap_left + bar) / 2, vdd_tap + RING_WIDTH / 2)
+    rect(cell, NWELL, tap_left - WELL_MARGIN, pfet_base - WELL_MARGIN,
+         bar + RING_WIDTH + WELL_MARGIN, vdd_tap + RING_WIDTH + WELL_MARGIN)
+
+    # channel tracks, ports labelled at their left ends
+    for net, centre in tracks.items():
+        x0, x1 = min(vias[net]) - TRACK_MARGIN, max(vias[net]) + TRACK_MARGIN
+        rect(cell, MET2, x0, centre - TRACK_WIDTH / 2, x1, centre + TRACK_WIDTH / 2)
+        if net in CONVEYOR_PORTS:
+            label(cell, MET2, net, x0 + TRACK_MARGIN / 2, centre)
+    return cell
+
+
+# deep n-well under an isolated p-well, nwell ring across its edge
+DNWELL_ENCLOSURE = 1.03
+RING_OVERLAP = 0.4
+
+# pair 5/1 and load 8/0.5, one finger a device
+PAIR_WIDTH = 5.0
+PAIR_LENGTH = 1.0
+LOAD_WIDTH = 8.0
+LOAD_LENGTH = 0.5
+DUMMY_GAP = 0.3
+CASCODE_GAP = 1.0
+
+# pair as A B B A, load as 1 2 2 1, so both sides share each row's centroid
+PAIR_NETS = ["out", "tail", "d1", "tail", "out"]
+PAIR_GATES = ["inp", "inn", "inn", "inp"]
+LOAD_NETS = ["l1", "vdd", "l2", "vdd", "l1"]
+LOAD_GATES = ["d1"] * 4
+LOAD_CASCODES = [(["d1", "l1"], ["vps"]), (["l2", "out"], ["vps"])]
+
+# channel tracks from the pair up
+# The pair reaches the lower four and the load the upper five. Only a pair strap to d1 and a
+# load strap to out can cross, so the cascode into out stays clear of the pair's middle column.
+GM_TRACKS = ["inp", "inn", "out", "d1", "l1", "l2", "vps"]
+GM_PORTS = ["inp", "inn", "out", "vps"]
+
+
+def channel(cell, tracks, vias, ports):
+    """metal2 tracks over their vias, ports labelled at the left end"""
+    for net, centre in tracks.items():
+        x0, x1 = min(vias[net]) - TRACK_MARGIN, max(vias[net]) + TRACK_MARGIN
+        rect(cell, MET2, x0, centre - TRACK_WIDTH / 2, x1, centre + TRACK_WIDTH / 2)
+        if net in ports:
+            label(cell, MET2, net, x0 + TRACK_MARGIN / 2, centre)
+
+
+def dummy(row, x, width, length):
+    net = row.rail
+    return row.island(x, width, length, [net] * 3, [net] * 2)
+
+
+def transconductor(layout):
+    cell = layout.create_cell("transconductor")
+    vias = {}
+
+    # rows and channel
+    nmos_base = PAIR_WIDTH
+    first_track = nmos_base + GATE_BAR_GAP + GATE_BAR_WIDTH + CHANNEL_CLEARANCE + TRACK_WIDTH / 2
+    tracks = {net: first_track + index * TRACK_PITCH for index, net in enumerate(GM_TRACKS)}
+    channel_top = tracks[GM_TRACKS[-1]] + TRACK_WIDTH / 2
+    rail_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
+    pmos_base = snap(channel_top + CHANNEL_CLEARANCE + GATE_BAR_WIDTH + GATE_BAR_GAP)
+    tail_tap = nmos_base - PAIR_WIDTH - rail_offset - RING_WIDTH
+    vdd_tap = pmos_base + LOAD_WIDTH + rail_offset
+    nmos = Row(cell, nmos_base, 1, "tail", tail_tap + RING_WIDTH / 2, tracks, vias)
+    pmos = Row(cell, pmos_base, -1, "vdd", vdd_tap + RING_WIDTH / 2, tracks, vias)
+
+    # pair between two dummies, centred on x = 0
+    pair_span = span(PAIR_LENGTH, len(PAIR_GATES))
+    dummy_span = span(PAIR_LENGTH, 2)
+    x = snap(-pair_span / 2 - DUMMY_GAP - dummy_span)
+    pair = [dummy(nmos, x, PAIR_WIDTH, PAIR_LENGTH)]
+    pair.append(nmos.island(pair[-1][2] + DUMMY_GAP, PAIR_WIDTH, PAIR_LENGTH, PAIR_NETS,
+                            PAIR_GATES))
+    pair.append(dummy(nmos, pair[-1][2] + DUMMY_GAP, PAIR_WIDTH, PAIR_LENGTH))
+
+    # load between two dummies, a cascode outside each
+    load_span = span(LOAD_LENGTH, len(LOAD_GATES))
+    dummy_span = span(LOAD_LENGTH, 2)
+    cascode_span = span(LOAD_LENGTH, 1)
+    x = snap(-load_span / 2 - DUMMY_GAP - dummy_span - CASCODE_GAP - cascode_span)
+    nets, gates = LOAD_CASCODES[0]
+    load = [pmos.island(x, LOAD_WIDTH, LOAD_LENGTH, nets, gates)]
+    load.append(dummy(pmos, load[-1][2] + CASCODE_GAP, LOAD_WIDTH, LOAD_LENGTH))
+    load.append(pmos.island(load[-1][2] + DUMMY_GAP, LOAD_WIDTH, LOAD_LENGTH, LOAD_NETS,
+                            LOAD_GATES))
+    load.append(dummy(pmos, load[-1][2] + DUMMY_GAP, LOAD_WIDTH, LOAD_LENGTH))
+    nets, gates = LOAD_CASCODES[1]
+    load.append(pmos.island(load[-1][2] + CASCODE_GAP, LOAD_WIDTH, LOAD_LENGTH, nets, gates))
+
+    # implants and taps
+    cover(cell, NSDM, pair, IMPLANT_MARGIN)
+    cover(cell, LVTN, pair, LVTN_MARGIN)
+    cover(cell, PSDM, load, IMPLANT_MARGIN)
+    nmos_left, nmos_right = pair[0][0], pair[-1][2]
+    pmos_left, pmos_right = load[0][0], load[-1][2]
+    tap_strip(cell, nmos_left, nmos_right, tail_tap, PSDM)
+    tap_metal(cell, nmos_left, nmos_right, tail_tap)
+    label(cell, MET1, "tail", (nmos_left + nmos_right) / 2, tail_tap + RING_WIDTH / 2)
+    tap_strip(cell, pmos_left, pmos_right, vdd_tap, NSDM)
+    tap_metal(cell, pmos_left, pmos_right, vdd_tap)
+    label(cell, MET1, "vdd", (pmos_left + pmos_right) / 2, vdd_tap + RING_WIDTH / 2)
+
+    # wells
+    # The load's nwell and the ring round the deep n-well are one shape, so the ring is tied to
+    # vdd by the load's taps and needs none of its own.
+    bar_top = nmos_base + GATE_BAR_GAP + GATE_BAR_WIDTH
+    hole = (nmos_left - WELL_MARGIN, tail_tap - WELL_MARGIN, nmos_right + WELL_MARGIN,
+            bar_top + WELL_MARGIN)
+    deep = (hole[0] - DNWELL_ENCLOSURE, hole[1] - DNWELL_ENCLOSURE, hole[2] + DNWELL_ENCLOSURE,
+            hole[3] + DNWELL_ENCLOSURE)
+    rect(cell, DNWELL, *deep)
+    well = (min(deep[0] - RING_OVERLAP, pmos_left - WELL_MARGIN), deep[1] - RING_OVERLAP,
+            max(deep[2] + RING_OVERLAP, pmos_right + WELL_MARGIN),
+            vdd_tap + RING_WIDTH + WELL_MARGIN)
+    frame(cell, NWELL, well, [hole])
+
+    channel(cell, tracks, vias, GM_PORTS)
+    substrate_ring(cell, well[0] - RING_SPACE, well[1] - RING_SPACE, well[2] + RING_SPACE,
+                   well[3] + RING_SPACE, "vss")
+    return cell
+
+
+CELLS = {"section_cap": section_cap, "bias_mirror": bias_mirror, "conveyor": conveyor,
+         "transconductor": transconductor}
 
 
 def main(arguments):
