@@ -31,7 +31,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds
 
 layout-png: layout
-	$(LAYOUT_PYTHON) layout/picture.py build/gds/section_cap.gds doc/layout_section_cap.png
+	$(LAYOUT_PYTHON) layout/picture.py doc/layout_core.png build/gds/conveyor.gds build/gds/transconductor.gds build/gds/bias_mirror.gds build/gds/section_cap.gds
 
 # block testbenches, every corner and crossing, plain ngspice
 blocks:

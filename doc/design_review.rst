@@ -129,8 +129,9 @@ Review of the first cut
 The first cut on transistors was read as netlists and run with its benches at the locked
 corners and at crossings of the specification's ranges (C1 to C12). The table gives each case,
 its fix, and the row or run that covers it now. Figures are from ``signoff run
-signoff/priphase.toml`` on the tree committed with this file: the schematic, with section_cap
-drawn and extracted, at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot.
+signoff/priphase.toml`` on the tree committed with this file, with the conveyor,
+transconductor, bias mirror and section_cap drawn and extracted, at the five corners tt,
+ss_cold, ss_hot, ff_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -147,72 +148,144 @@ drawn and extracted, at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot
      - serious
      - An lvt source follower on a unit of current between the follower's drain and the
        shunt's gate, with a 2/2 nfet gate on q as the loop's dominant pole.
-     - Row stability at ff_hot: 9.5% (stab bench). Follower margin 0.13 V at ff_hot and
-       2 uA (operating-point probe). Row function at ff_hot: 89.9 degrees.
+     - Row stability at ff_hot: 12.0% (stab bench). Row function at ff_hot: 90.1 degrees.
+       Follower margin 0.13 V at ff_hot and 2 uA (operating-point probe, schematic).
    * - C2
      - The summing node rests up to 15 mV from VCM at the first four corners and 31 to 46 mV
        at fast process and 105 C.
      - serious
-     - Rows rest_offset (every corner, 2, 20, 50 uA) and rest_offset_hot_fast_low_supply,
-       from a transient after a supply ramp. Not met at ff_hot, where the low-voltage pmos
-       cascodes leave saturation.
-     - rest bench: 7.3 mV at most at tt, ss_cold, ss_hot and ff_cold; 35.2 mV at ff_hot and
-       2 uA, 30.8 mV at 1.62 V. Listed.
+     - pfet_01v8 sensing mirrors on a cascode line of their own, a cascoded summing-node sink,
+       96/6 pmos bias units. Rows rest_offset and rest_offset_hot_fast_low_supply, from a
+       transient after a supply ramp.
+     - rest bench: -11.8 mV at ss_cold and 20 uA and +10.2 mV at ff_hot and 2 uA (listed),
+       6.7 mV at most at the other corners, 3.6 mV at ff_hot carried to 1.62 V (met).
    * - C3
-     - THD 1.7 to 4.2% at the first four corners and 11.2% at ff_hot, from the mismatch of the
-       pair's tanh law against the x port's class-AB law and the low inversion level.
+     - THD 1.7 to 4.2% at the first four corners and 11.2% at ff_hot.
      - serious
-     - A transconductor with the x port's own law was built and run (THD attempt 4 of the
-       design failures); it lowered the third harmonic but not THD, because the summing
-       node's rest offset drives the copy off balance. The differential pair stays.
-     - Row thd: 1.05% at ss_hot to 3.54% at ff_cold (thd bench). Listed after five attempts.
+     - Balance and headroom first (C1, C2). A transconductor with the x port's own class-AB law
+       was built and run, and set aside (THD attempt 4 of the design failures).
+     - Row thd: 0.95% at ss_hot to 3.48% at ff_cold (thd bench). Listed after five attempts.
+       Row thd_hot_fast_low_supply: 1.24% (met).
    * - C4
      - The level shift of THD attempt 2 was set aside for 0.2 dB of supply rejection.
      - serious
-     - The level shift is in the design (C1) and the supply rejection at 2 uA was mended by
-       a 96/6 follower feed.
-     - Row psrr at 2 uA: 35.4 dB at worst (ss_hot).
+     - The level shift is in the design (C1), and the supply rejection at 2 uA was mended
+       separately in the bias line and the buffer.
+     - Row psrr at 2 uA: 33.9 dB at ss_cold, 34.9 dB and more at the other corners. Listed.
    * - C5
      - Supply rejection at ss_cold and 50 uA is 19.1 dB.
      - serious
-     - Row psrr locked at 2, 20 and 50 uA. At 50 uA the buffer now adds most of the ripple.
-     - Row psrr: 22.2 dB at ss_cold and 23.3 dB at ss_hot, at 50 uA (psrr bench). Listed.
+     - Row psrr locked at 2, 20 and 50 uA. The buffer's level shift no longer has its drain on
+       VDD.
+     - Row psrr: 24.0 dB at ss_cold and 25.6 dB at ss_hot, at 50 uA; 41.2 dB at 20 uA. Listed.
    * - C6
      - The buffer takes about 60% of the current.
      - minor
-     - Follower, zero and level shift at 2, 2 and 1 x IBIAS.
-     - Row power: 0.442 mW at tt and 20 uA (power bench). Row stability: 13.4% at ff_cold.
+     - The buffer's follower, zero and level shift cut from 3, 3 and 1.5 to 2, 2 and 1 x IBIAS.
+     - Row power: 0.438 mW at tt and 20 uA (power bench), against 0.532 mW before.
    * - C7
      - The flat rows under 30 mismatch samples read -0.88 dB at worst.
      - minor
-     - Rows flat_max_mismatch and flat_min_mismatch. The units are not resized yet.
-     - -1.19 dB and +1.01 dB in one sample each (ac bench, 30 samples at tt). Listed.
+     - Rows flat_max_mismatch and flat_min_mismatch. The devices that set the sigma are
+       ranked in the mismatch record in doc/; the units are not resized yet.
+     - -1.40 dB in one sample on the extracted core (-0.98 dB on the schematic), listed;
+       +0.57 dB at most, met.
    * - C8
      - A fault planted in the conveyor's schematic no longer reaches a drawn conveyor.
      - serious
-     - The conveyor is not drawn yet, so z_mirror_ratio still patches its schematic; it must
-       patch the layout script too once the conveyor is drawn.
-     - Fault z_mirror_ratio caught by flat_min. Listed as fault_z_mirror_layout.
+     - z_mirror_ratio patches the conveyor's cell file and the layout script together, and its
+       build step redraws the layout.
+     - Fault z_mirror_ratio, caught by flat_min on the extracted core.
    * - C9
      - Block testbenches exist for the buffer and the test block only, with the kit by an
        absolute path.
      - minor
-     - Block testbenches at the crossings, run by ``make blocks``.
-     - The table of those runs is the crossing table in doc/.
+     - Block testbenches for the conveyor and the transconductor, the kit found under
+       $PDK_ROOT, run at the corners and crossings by ``make blocks``.
+     - The crossing table in doc/.
    * - C10
      - Drawn cells hold ideal wire and well estimates, which LVS rejects.
      - serious
-     - section_cap is drawn and holds devices only; its VSS port is a substrate tap ring.
-     - Configuration section_cap: DRC, LVS and cap_pf (4.47 to 5.67 pF over the corners,
-       extracted).
+     - The four drawn cells hold devices only. section_cap's VSS port is a substrate tap ring.
+       The schematic figures of the README come from commit 05ac856, where the estimates were
+       still in.
+     - Configurations conveyor, transconductor, bias_mirror and section_cap: DRC, LVS and one
+       row each, all passed.
    * - C11
      - Headroom at ss_cold is spent (-78 mV at 50 uA).
      - serious
-     - Row headroom at ss_cold and ff_hot, 2, 10 and 50 uA.
-     - headroom bench: 17 mV at ss_cold and 2 uA, 48 mV at 10 uA, -19 mV at 50 uA (the feed of
-       the level-shift diodes); -202 to -524 mV at ff_hot (low-voltage pmos cascodes). Listed.
+     - Row headroom at ss_cold and ff_hot, 2, 10 and 50 uA, over every device that carries
+       current but the test-mode switches.
+     - headroom bench: 58 mV at ss_cold and 10 uA; -2 mV at ss_cold and 2 uA (the copy of the
+       sensing diode into z); -58 mV at ss_cold and 50 uA (the nmos under the vps diode); -73 to
+       -304 mV at ff_hot (the low-voltage cascode of the pmos reference). Listed.
    * - C12
      - The offset and THD at fast process, 105 C and 1.62 V fall on no corner.
      - minor
      - Rows rest_offset_hot_fast_low_supply and thd_hot_fast_low_supply.
-     - 30.8 mV and 1.96% (rest and thd benches). Listed.
+     - 3.6 mV and 1.24% (rest and thd benches), met.
+
+Review of a class-AB core
+-------------------------
+
+A design note proposed a folded flipped follower, with q one pmos V_SG below VDD so that the
+follower and the sinking half share their drain voltage, and a transconductor made as a second
+copy of the x port's class-AB pair. One review pass that had only the specification and that
+note found the cases below (ngspice decks of its own and hand calculation). The folded follower
+was not built, and the class-AB transconductor was run and set aside (THD attempt 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 55
+
+   * - Id
+     - Failing case
+     - Severity
+     - Disposition
+   * - A1
+     - The folded follower's loop has a return ratio of +78 to +105 at every corner and bias,
+       so it latches (tt, 2 uA: q at 13 mV with the sinking half at 110 uA; ss, -40 C, 50 uA:
+       q at VDD with the sinking half off).
+     - serious
+     - Confirmed by an operating point of the circuit (q at VDD, follower at 5 aA). Not built;
+       the follower keeps its nmos shunt, driven through an lvt level shift (C1).
+   * - A2
+     - Ideal matched class-AB laws leave 2.2% of third harmonic at ss, -40 C and 2.3% at ff,
+       -40 C with 5/1 units at a 4 MHz pole, because the phase of H at f90/4 is 152 degrees and
+       the cubic terms do not cancel. 2/1 units bring it under 0.8% at every corner, with C
+       between 2.6 and 4.7 pF.
+     - serious
+     - Not fixed: 2/1 units put u at 1.60 V at ss_cold and 50 uA. Recorded with the THD
+       attempts; thd is listed.
+   * - A3
+     - u leaves its feed 0.12 V at ss, -40 C, 50 uA with INP at VCM + 50 mV, and the sourcing
+       half then rests at 0.80 I_q.
+     - serious
+     - Holds in the built design: the headroom bench reads -58 mV at ss_cold and 50 uA.
+       Listed under headroom and psrr.
+   * - A4
+     - The rest offset of NO reaches 12.3 to 15.4 mV systematically, and the 5/1 units'
+       threshold mismatch alone gives 4.2 mV of sigma at NO.
+     - serious
+     - Partly fixed (cascoded sink, pfet_01v8 mirrors); -11.8 mV at ss_cold is listed. The
+       mismatch record ranks the devices that set the sigma.
+   * - A5
+     - Supply rejection through the u feed is -19.7 dB at ss, -40 C, 50 uA.
+     - serious
+     - Holds: row psrr reads 24.0 dB there and is listed.
+   * - A6
+     - NO copies VCM's ripple at unity gain, and VCM carries the capacitor current.
+     - serious if VCM came from the rail
+     - VCM is a pin with its drive stated (10 Ohm, 0.2 mV of ripple, R7 and S3); row psrr_vcm
+       adds that ripple.
+   * - A7
+     - At ss, -40 C, 50 uA and INP at VCM - 50 mV, s sits at 0.105 V and the shunt is in
+       triode at the signal peak.
+     - minor
+     - The built shunt is 16/1; the headroom bench covers both signs of the input.
+   * - A8
+     - The note departed from the specification's differential-pair transconductor and did
+       not mention the deep n-well of the isolated p-wells.
+     - minor
+     - The transconductor stays a differential pair; the drawn conveyor and transconductor
+       place their isolated p-wells over deep n-well.

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry gives what went wrong in the schematic or the layout, why, and what was changed.
-Every figure is from the schematic unless its entry names an extraction. A figure that names a bench comes from that bench of the project at the
-design's state of the time. A figure marked "core deck" comes from a plain ngspice deck of the
+Every figure is from the schematic unless its entry names the extracted core or an extraction.
+A figure that names a bench comes from that bench of the project at the design's state of the
+time. A figure marked "core deck" comes from a plain ngspice deck of the
 bias mirror, conveyor and transconductor alone, INP driven through 100 Ohm and the capacitor from
 INP to the summing node, which was run while designing and is not kept in the project.
 
@@ -127,59 +128,87 @@ Supply rejection there is 19.1 dB (psrr bench, own row at 50 uA). A longer feed 
 its current against the unit reference and spread the DC gain at 20 uA over 0.7 dB between
 corners (core deck), so it was taken back. The row is listed as pending.
 
-Top plate sheet counted as wiring
----------------------------------
-
-The first drawing of section_cap covered the four units and the gaps with one metal4 sheet.
-Magic's extraction (``signoff extract signoff/section_cap.toml section_cap``) then gave 228 fF
-of wiring between top and bot, 4.6% of the array, because it counts metal4 over capm as metal4
-to metal3 overlap although the capm plate lies between them. Each unit's top plate is now
-contacted by two via3 columns under metal4 stripes, which a bar in the gap joins, and the same
-extraction gives 55 fF.
-
 Conveyor dead at fast process, 105 C and 1.98 V
 -----------------------------------------------
 
-With the first five corners locked, the fast and hot corner at 1.98 V read 100% overshoot
-and 11.2% THD (stab and thd benches). The conveyor's flipped follower left its follower
+With the fifth corner locked, the fast and hot corner at 1.98 V read 100% overshoot and 11.2%
+THD (stab and thd benches). The conveyor's flipped follower left its follower
 V_GS(shunt) + V_GS(follower) - VCM of V_DS, 12 mV there at 2 uA, and the summing node sat
 835 mV above VCM. A folded follower was tried first, with q one pmos V_SG below VDD from a
 pmos sensor whose current a nmos mirror took to the shunt. That loop has one inversion too
 many, so it is positive feedback, and the operating point latched with q at VDD and the
 follower off (operating point at tt, 2 uA, follower current 5 aA). The follower now drives the
 shunt through an lvt source follower on a unit of current (the level shift of THD attempt 2
-below), which keeps 0.13 V of margin on the follower at fast process, 105 C, 1.98 V and 2 uA.
+above), which keeps 0.13 V of margin on the follower at fast process, 105 C, 1.98 V and 2 uA.
 Without more capacitance on q that loop rang, and stab read 43% to 166% and thd 12% to 19%,
-so a 2/2 nfet gate on q makes q the loop's dominant pole. Stability is now 13.4% at worst
-(ff_cold).
+so a 2/2 nfet gate on q makes q the loop's dominant pole.
 
-Supply rejection at 2 uA after the level shift
-----------------------------------------------
+Sensing mirrors at fast process and 105 C
+-----------------------------------------
+
+With the conveyor alive at ff_hot the summing node rested 35 mV from VCM there at 2 uA (rest
+bench). The pfet_01v8_lvt sensing diode of the sinking half, 16/0.5, needs only 0.09 V of V_SG
+at that corner, so its low-voltage cascode had no room and the copy into z carried 0.95 uA for
+the diode's 0.69 uA. The sensing diode, its copies and the transconductor's load are now
+pfet_01v8, whose V_SG stays between 0.64 V and 1.15 V, on a cascode line of their own (vps).
+The first vps diode, 1/0.5, had a quarter of the cascodes' W/L instead of a sixteenth, and the
+sensing diode sat in triode (headroom bench, -420 mV); it is 0.42/1.
+
+Sink against fold at the summing node
+-------------------------------------
+
+The constant sink at the summing node and the conveyor's fold source come from the nmos and
+the pmos lines. With the sink uncascoded at VCM and its diode at one V_GS, the sink read 6.5%
+more than the fold source at 2 uA and 3% more at 20 uA (operating-point probe, tt), about 6 mV
+of rest offset at 2 uA. The sink is now cascoded from the IBIAS line as the input leg is, and
+the two agree within 0.4%.
+
+Unequal drain voltages in the class-AB loop
+-------------------------------------------
+
+At ss_cold the follower runs at 0.76 V of V_DS and the sinking half, whose drain sits one
+pfet_01v8 V_SG below VDD, at 0.23 V, so the sinking half carries 20% less than the follower
+and the summing node rests 11 to 12 mV low (rest bench). The x-port units at 10/2 instead of
+5/1 brought the difference to 6% at 20 uA, but the follower loop then rang (stab 32% to 75%) and
+the gain peaked by 0.86 dB at 20 MHz (ac bench, ff_cold), so they were taken back. A cascode
+that gives both devices the same drain voltage needs one more V_GS above s, which the follower
+does not have at fast process and 105 C. The row rest_offset is listed.
+
+Supply rejection at 2 uA
+------------------------
 
 The level shift raises q, so the follower's feed lost its cascode, and at 2 uA supply
 rejection fell to 33.2 dB at ss_hot and 33.3 dB at ff_hot (psrr bench). Probing the summing
 node with one device at a time fed from a clean supply showed the feed's output conductance
-as the largest path (summing node from -34.7 dB to -48.0 dB). The feed is now 96/6, the unit's
-W/L at three times its length, and 2 uA reads 35.4 dB at worst (ss_hot).
+as the largest path (summing node from -34.7 dB to -48.0 dB). A 96/6 feed alone fixed that,
+but at a different length from its reference it carried 9% less than the other feeds, and the
+class-AB halves parted by as much (operating-point probe, tt, 20 uA). Every pmos unit of the
+bias line is now 96/6. At 2 uA the buffer then added the larger part of the residue, as the
+next entry shows.
 
-Supply rejection at 50 uA in the buffer
----------------------------------------
+Supply rejection in the buffer
+------------------------------
 
 At ss_cold and 50 uA the summing node carries -33.9 dB of the ripple but OUT carries -21 to
 -25 dB (psrr bench with NO probed), so the buffer adds it. With the drain of its level shift
 on a clean supply OUT read -41.9 dB, and with the follower's pmos feed on a clean supply
--45.3 dB. Three changes were run and none reached 34 dB: the level shift at 1 um (24.7 dB), a
-third shunt device (26.4 dB), and every pmos of the buffer at twice its width for a lower
-V_DSAT (23.7 dB). The row psrr is listed at 50 uA.
+-45.3 dB. Three changes that kept the level shift's drain on VDD did not reach 34 dB: the level
+shift at 1 um (24.7 dB), a third shunt device (26.4 dB), and every pmos of the buffer at twice
+its width (23.7 dB). The level shift's drain now sits on the follower's drain, which the
+follower's feed supplies, so the level shift no longer sees VDD. With three shunt devices
+supply rejection at 2 uA reads 33.9 dB at worst and at 50 uA 24.0 dB at ss_cold (psrr bench on
+the extracted core). At 50 uA the follower's feed keeps only 0.1 V of V_SD at ss_cold and the
+summing node itself reads -30.7 dB at ss_hot. A fourth shunt device gave 34.2 dB at 2 uA but
+took the buffer follower's margin at fast process, 105 C and 1.98 V to 44 mV, under its row's
+50 mV (buffer bench). The row psrr is listed.
 
 Buffer current
 --------------
 
 The buffer carried 3 x IBIAS in its follower and in its compensation zero and 1.5 x IBIAS in
-its level shift, about 60% of the section's current. These are now 2, 2 and 1 x IBIAS, and
-the section reads 0.442 mW at tt and 20 uA (power bench) with 13.4% overshoot at worst (stab
-bench). The buffer follower's margin at fast process, 105 C, 1.98 V and 2 uA fell from 117 mV
-to 72 mV (row buffer_hot_fast).
+its level shift, about 60% of the section's current. Its feed now carries 3 x IBIAS, of which
+the level shift takes 1 x IBIAS, and its zero 2 x IBIAS. The section reads 0.438 mW at tt and
+20 uA (power bench, extracted core) with 13.6% overshoot at worst (stab bench).
 
 Distortion with a class-AB transconductor
 -----------------------------------------
@@ -192,26 +221,44 @@ shift above.
    conveyor's feeds. At low frequency the two laws then cancel for any odd law. THD read 2.07%
    at tt, 2.38% at ss_cold, 1.59% at ss_hot, 3.56% at ff_cold and 2.25% at ff_hot (thd bench),
    against 1.27% (ss_hot) to 4.14% (ff_hot) with the differential pair in the same state. At
-   the summing node at tt the third
-   harmonic fell from 1.63% to 1.07%, but the second rose to 1.77%, 2.93% at ff_cold, because
-   the summing node rests a few millivolts from VCM and the transconductor copy then works off
-   balance while the conveyor does not. The copy also peaked the gain at 20 MHz (1.0 dB at
-   ff_hot, ac bench), took 0.07 mW more, and moved the DC gain to -0.38 dB at tt. It was not
-   taken.
+   the summing node at tt the third harmonic fell from 1.63% to 1.07%, but the second rose to
+   1.77%, 2.93% at ff_cold, because the summing node rests a few millivolts from VCM and the
+   transconductor copy then works off balance while the conveyor does not. The copy also peaked
+   the gain at 20 MHz (1.0 dB at ff_hot, ac bench), took 0.07 mW more, and moved the DC gain to
+   -0.38 dB at tt. It was not taken.
 5. The same with the fold sources and sinks at 8 x IBIAS/4 instead of 4, to rule out the fold
    running dry at the class-AB peaks. The summing node then rested 16 mV from VCM at tt and the
    second harmonic rose to 2.78% at tt and 4.80% at ff_cold, so the fold was not the cause.
 
-The remaining THD is 1.05% at ss_hot, 1.83% at tt and 3.54% at ff_cold (thd bench), with the
-differential pair. The harmonics at the summing node at tt are 0.83% second and 1.63% third.
+A review of the class-AB design note (design review, class-AB core) estimated from the pair's
+simulated law that even ideal matched laws leave 2.2% of third harmonic at -40 C with 5/1 units,
+and that 2/1 units would bring it under 0.8% at every corner with C between 2.6 and 4.7 pF,
+at the cost of u reaching 1.60 V at ss_cold and 50 uA. THD is listed with 3.48% at ff_cold,
+3.17% at ss_cold, 1.82% at tt, 1.24% at ff_hot and 0.95% at ss_hot (thd bench, extracted core).
 
-Low-voltage cascodes at fast process and 105 C
-----------------------------------------------
+Headroom bench on the extracted core
+------------------------------------
 
-The rest offset of the summing node reads 35.2 mV at ff_hot and 2 uA and 14.7 mV at 20 uA
-(rest bench), against 7.3 mV at most at the other corners. There the pfet_01v8_lvt needs only
-0.18 V of V_SG at the unit's density, and the cascodes of the low-voltage diodes fall out of
-saturation, the headroom bench reading -202 to -524 mV on them. At ff_hot and 2 uA the copy of
-the sensing diode into z carries 0.95 uA for the diode's 0.69 uA. A narrower diode for the
-cascode gate line (1/2 instead of 2/2) moved the offset the wrong way, to 40.5 mV, and was
-taken back. The rows rest_offset and headroom are listed.
+The first headroom bench probed named devices (@m.xdut.xconveyor.xmf...). The extracted
+netlists number their devices anew, so every probe failed once the core was drawn. The bench
+now writes ngspice's table of every MOS (show m : vds vdsat id) at the three input levels and
+the margin is taken over all devices that carry current, the test-mode switches left out.
+
+Mismatch on the extracted core
+------------------------------
+
+On the schematic the 30 mismatch samples read -0.98 dB at worst for flat_min_mismatch. On the
+extracted core they read -1.40 dB, five samples under -1.0 dB, and dc_gain_sigma rose from
+0.045 to 0.054 (ac and dcgain benches). The drawn units are split into fingers, each of which
+draws its own mismatch, and the fixed seeds fall on other devices. The x-port units are not
+resized yet, so the row is listed.
+
+Top plate sheet counted as wiring
+---------------------------------
+
+The first drawing of section_cap covered the four units and the gaps with one metal4 sheet.
+Magic's extraction (``signoff extract signoff/section_cap.toml section_cap``) then gave 228 fF
+of wiring between top and bot, 4.6% of the array, because it counts metal4 over capm as metal4
+to metal3 overlap although the capm plate lies between them. Each unit's top plate is now
+contacted by two via3 columns under metal4 stripes, which a bar in the gap joins, and the same
+extraction gives 55 fF.

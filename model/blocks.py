@@ -100,8 +100,11 @@ def run_corner(deck, corner, library, passives, cells):
     folder = BUILD / deck.stem / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck.name).write_text(corner_deck(deck.read_text(), corner, library, passives, cells))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            capture_output=True, text=True, timeout=1800)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        return {}, ["ngspice ran over 30 minutes and was stopped"]
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]

@@ -58,9 +58,9 @@ mismatch) and I(IMON) within 1.1% of IBIAS at every corner (test block testbench
 
 ## Results
 
-Figures are from the {netlist} at each corner of the run, with section_cap drawn and
-extracted (capacitance only) and the other blocks from their schematics; a blank cell is a
-corner that the row does not cover.
+Figures are from each corner of the run: the conveyor, transconductor, bias
+mirror and section_cap from their extracted layouts (capacitance only), the buffer and the test
+block from their schematics; a blank cell is a corner that the row does not cover.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -69,7 +69,8 @@ corner that the row does not cover.
 TAIL = """
 ## Typical response
 
-Schematic, tt, 1.8 V, 27 C, tune bench, IBIAS from 2 to 50 uA (made by `make plots`).
+Extracted core (conveyor, transconductor, bias mirror, section_cap), tt, 1.8 V, 27 C, tune
+bench, IBIAS from 2 to 50 uA (made by `make plots`).
 
 ![Gain and phase of OUT against INP](response_tt.png)
 
@@ -77,11 +78,16 @@ Schematic, tt, 1.8 V, 27 C, tune bench, IBIAS from 2 to 50 uA (made by `make plo
 
 ## Layout
 
-section_cap is drawn: four 1.25 pF cap_mim_m3_1 units in a 2 by 2 array on one metal3 bottom
-plate (NC), the top plates (NO) joined in metal4, inside a substrate tap ring on VSS, 2947 um2
-(`make layout-png`). The conveyor, transconductor and bias mirror are not drawn yet.
+The conveyor, the transconductor, the bias mirror and section_cap are drawn by layout/core.py
+(`make layout`), each with its own configuration of kind analog (DRC in KLayout and Magic, LVS,
+one row on the block). The x-port units sit in isolated p-wells over one deep n-well, grouped by
+body net, the pair is a common-centroid row with dummies in its own isolated p-well, the bias
+units are common-centroid rows with dummies, and the capacitor is a 2 by 2 array of equal units
+on one metal3 bottom plate (NC) with the top plates (NO) joined in metal4. The buffer and the
+test block are not drawn. From left to right: conveyor (1632 um2), transconductor (600 um2),
+bias mirror (10969 um2), section_cap (2947 um2), made by `make layout-png`.
 
-![section_cap](layout_section_cap.png)
+![Drawn core](layout_core.png)
 """
 
 
@@ -138,7 +144,10 @@ def main():
         cells = []
         for corner in CORNERS:
             entries = values[row].get(corner, [])
-            if len(entries) > 1:
+            if len(entries) > 6:
+                numbers_here = sorted(float(value) for value, _ in entries)
+                cells.append(f"{numbers_here[0]:.4g} to {numbers_here[-1]:.4g} ({len(entries)} samples)")
+            elif len(entries) > 1:
                 cells.append("; ".join(f"{value} ({extra})" for value, extra in entries))
             else:
                 cells.append("; ".join(value for value, _ in entries))
@@ -150,8 +159,7 @@ def main():
     gain_tt = next((part.split("=")[1] for part in gain.split() if part.startswith("gain_dc=")), None)
     if gain_tt is None:
         raise SystemExit("dcgain bench printed no gain_dc")
-    netlist = " and ".join(sorted(netlists)) if netlists else "schematic"
-    text = HEAD.format(commit=commit, netlist=netlist, gain_tt=gain_tt) + "\n".join(lines) + "\n" + TAIL
+    text = HEAD.format(commit=commit, gain_tt=gain_tt) + "\n".join(lines) + "\n" + TAIL
     Path("doc/datasheet.md").write_text(text)
     print("wrote doc/datasheet.md")
 

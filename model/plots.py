@@ -1,4 +1,4 @@
-"""Datasheet plots from the tune bench's schematic runs at the typical corner.
+"""Datasheet plots from the tune bench's runs at the typical corner, drawn blocks extracted.
 
 Runs `signoff sim` on the tune bench at tt for a set of bias currents, then draws the gain and
 signed phase of OUT against INP, and f90 against bias, into doc/.
@@ -45,7 +45,7 @@ def main():
     phase_axis.axhline(90, color="grey", linewidth=0.5)
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="both", linewidth=0.3)
-    figure.suptitle("schematic, tt, 1.8 V, 27 C (tune bench)", fontsize=9)
+    figure.suptitle("extracted core, tt, 1.8 V, 27 C (tune bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/response_tt.png", dpi=100)
 
@@ -58,7 +58,7 @@ def main():
     axis.set_xlabel("IBIAS (uA)")
     axis.set_ylabel("f90 (MHz)")
     axis.grid(True, which="both", linewidth=0.3)
-    axis.set_title("schematic, tt, 1.8 V, 27 C (tune bench)", fontsize=9)
+    axis.set_title("extracted core, tt, 1.8 V, 27 C (tune bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig("doc/tuning_tt.png", dpi=100)
     for current, frequency in zip(currents, frequencies):
