@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # klayout.db lives in the EDA tools' Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: setup sim test pytest signoff pending layout layout-png blocks plots datasheet clean
+.PHONY: setup sim test pytest signoff pending layout layout-png blocks thd-split plots datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -36,6 +36,21 @@ layout-png: layout
 # block testbenches, every corner and crossing, plain ngspice
 blocks:
 	$(PYTHON) -m model.blocks benches/buffer_block.sp benches/test_block_block.sp benches/conveyor_block.sp benches/transconductor_block.sp
+
+THD_SPLIT := build/thd_split/thd_split.toml
+
+# distortion split by ideal stand-ins, extracted core and schematic, tt and ff_cold
+thd-split: layout
+	@mkdir -p build/thd_split
+	@printf '%s\n' 'include = "signoff/priphase.toml"' '[[bench]]' 'name = "thd_split"' 'deck = "benches/thd_split.sp"' 'post = "python3 -m model.thd_split"' > $(THD_SPLIT)
+	@for corner in tt ff_cold; do \
+	  for netlist in extracted schematic; do \
+	    flag=; if [ $$netlist = schematic ]; then flag=--schematic; fi; \
+	    rm -rf build/thd_split/$${netlist}_$$corner; \
+	    signoff sim -j 1 $$flag --out build/thd_split/$${netlist}_$$corner $(THD_SPLIT) thd_split --corner $$corner --samples 0 || exit 1; \
+	    cat build/thd_split/$${netlist}_$$corner/spec/thd_split/$$corner/post.log; \
+	  done; \
+	done
 
 plots:
 	$(PYTHON) -m model.plots

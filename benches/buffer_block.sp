@@ -40,8 +40,8 @@ foreach offset -0.05 0.05
   alter vstep dc = $&vcm + $offset
   op
   echo "input offset $offset V"
-  let vds_pd = @m.xbuf.xpd1.msky130_fd_pr__pfet_01v8_lvt[vds]
-  let vdsat_pd = @m.xbuf.xpd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let vds_pd = @m.xbuf.xpd.msky130_fd_pr__pfet_01v8_lvt[vds]
+  let vdsat_pd = @m.xbuf.xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   let vds_p1 = @m.xbuf.xp1a.msky130_fd_pr__pfet_01v8_lvt[vds]
   let vdsat_p1 = @m.xbuf.xp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   let vds_p3 = @m.xbuf.xp3.msky130_fd_pr__pfet_01v8_lvt[vds]

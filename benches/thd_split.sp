@@ -1,7 +1,7 @@
 priphase distortion split between conveyor, transconductor and buffer at the 4 MHz bias of benches/thd.sp
 .param ibias=12u test_mode=0
 .param ac_in=1 ac_inject=0
-.param gm_g=100u gm_c=0 z_gt=-100u z_tau=0 z_go=0 z_co=0
+.param gm_g=100u gm_c=0 z_gt=-100u z_tau=0 z_go=0 z_co=0 z_shift=0
 
 * section as in cells/priphase.spice, with the z line (conveyor z and bias sink) and both transconductor
 * terminals on NO brought out, so that a case can probe them or hold them off the summing node
@@ -51,6 +51,7 @@ iinject_w 0 no_w dc 0 ac {ac_inject}
 xgm vdd src vcm_drive mid no_g hold_g hold_g no_g inp_g vcm_g out_g split_fixture
 ehold_g hold_g 0 vcm_g 0 1
 gstand_g no_g 0 no_g vcm_g {gm_g}
+* gm_c comes out negative, because the load mirror makes gm lag more than the pair's gates lead
 cstand_g no_g 0 {gm_c}
 
 * ideal conveyor, z and bias sink held at vcm and a linear source in their place
@@ -64,6 +65,17 @@ clag_c lag_c 0 {z_tau}
 gstand_c 0 no_c lag_c 0 {z_gt}
 gout_c no_c 0 no_c vcm_c {z_go}
 cout_c no_c 0 {z_co}
+
+* the same, with a rest current that moves NO to the offset of the whole section
+xshift vdd src vcm_drive mid hold_o no_o no_o no_o inp_o vcm_o out_o split_fixture
+ehold_o hold_o 0 vcm_o 0 1
+gsense_o 0 lag_o inp_o vcm_o 1
+rlag_o lag_o 0 1
+clag_o lag_o 0 {z_tau}
+gstand_o 0 no_o lag_o 0 {z_gt}
+gout_o no_o 0 no_o vcm_o {z_go}
+cout_o no_o 0 {z_co}
+ishift_o 0 no_o dc {z_shift}
 
 .control
 set num_threads=1
@@ -150,6 +162,7 @@ alterparam z_go = $&zout_s
 alterparam z_co = $&zout_f
 alterparam gm_g = $&gm_s
 alterparam gm_c = $&gm_f
+set gm_value = "$&gm_s"
 reset
 
 * stand-ins against the whole section
@@ -161,18 +174,20 @@ meas ac f90_whole when lag_w=-90 cross=1
 meas ac f90_ideal_gm when lag_g=-90 cross=1
 meas ac f90_ideal_conveyor when lag_c=-90 cross=1
 
+* rest offsets, after a first point that places the shifted case
+op
+let shift = $gm_value*(v(no_w) - v(vcm_w) - v(no_c) + v(vcm_c))
+alterparam z_shift = $&shift
+reset
 op
 let rest_whole_mv = 1e3*(v(no_w) - v(vcm_w))
 let rest_ideal_gm_mv = 1e3*(v(no_g) - v(vcm_g))
 let rest_ideal_conveyor_mv = 1e3*(v(no_c) - v(vcm_c))
-let out_whole_mv = 1e3*(v(out_w) - v(vcm_w))
-let out_ideal_gm_mv = 1e3*(v(out_g) - v(vcm_g))
-let out_ideal_conveyor_mv = 1e3*(v(out_c) - v(vcm_c))
-print rest_whole_mv rest_ideal_gm_mv rest_ideal_conveyor_mv
-print out_whole_mv out_ideal_gm_mv out_ideal_conveyor_mv
+let rest_ideal_conveyor_shifted_mv = 1e3*(v(no_o) - v(vcm_o))
+print rest_whole_mv rest_ideal_gm_mv rest_ideal_conveyor_mv rest_ideal_conveyor_shifted_mv
 
 * 1 MHz transient, five periods, the last two read
 tran 1n 5u 0 1n
-wrdata tran.txt v(inp_w) v(no_w) v(out_w) v(no_g) v(out_g) v(no_c) v(out_c)
+wrdata tran.txt v(inp_w) v(no_w) v(out_w) v(no_g) v(out_g) v(no_c) v(out_c) v(no_o) v(out_o)
 .endc
 .end

@@ -6,17 +6,22 @@ import numpy as np
 from model import measure
 from model.post import pick, resolve
 
-CASES = {"whole": "w", "ideal_gm": "g", "ideal_conveyor": "c"}
+CASES = {"whole": "w", "ideal_gm": "g", "ideal_conveyor": "c", "ideal_conveyor_shifted": "o"}
 NODES = ("no", "out")
 
 
-def harmonic_pct(t, v, f0, periods, order):
-    """Line at order x f0 against the fundamental in percent, over the last `periods` periods."""
+def harmonic(t, v, f0, periods, order):
+    """Line at order x f0 against the fundamental, in percent and in degrees.
+
+    The phase is that of the harmonic less order times that of the fundamental, so the
+    harmonics of two cases can be added as phasors.
+    """
     span = periods / f0
     count = periods * 1024
     grid = t[-1] - span + span * np.arange(count) / count
-    lines = np.abs(np.fft.rfft(np.interp(grid, t, v)))
-    return float(100 * lines[order * periods] / lines[periods])
+    lines = np.fft.rfft(np.interp(grid, t, v))
+    ratio = lines[order * periods] / lines[periods] ** order * abs(lines[periods]) ** (order - 1)
+    return float(100 * abs(ratio)), float(np.degrees(np.angle(ratio)))
 
 
 def figures(path, f0, periods):
@@ -25,8 +30,10 @@ def figures(path, f0, periods):
         for node in NODES:
             v = pick(vectors, f"v({node}_{suffix})", path)
             yield f"thd_{node}_{case}_pct", measure.thd_pct(time, v, f0, periods)
-            yield f"h2_{node}_{case}_pct", harmonic_pct(time, v, f0, periods, 2)
-            yield f"h3_{node}_{case}_pct", harmonic_pct(time, v, f0, periods, 3)
+            for order in (2, 3):
+                percent, degrees = harmonic(time, v, f0, periods, order)
+                yield f"h{order}_{node}_{case}_pct", percent
+                yield f"h{order}_{node}_{case}_deg", degrees
 
 
 def main(argv=None):

@@ -6,8 +6,9 @@ transconductor_block.sp). `make blocks` runs each of them at the five locked cor
 signoff/priphase.limits.toml and at four crossings that lie inside the specification's ranges of
 process, temperature and supply but that no locked corner covers. Every testbench biases its
 block at 20 uA, and the test block's IMON copy is read at 2 and 50 uA as well. The figures on
-this page are from the schematic (cells with estimated junction and wire loads), from one run of
-`make blocks` on the cells of commit 5af8186. CI does not run the block testbenches, so
+this page are from the schematic, from one run of `make blocks` on the cells of commit 0130f57,
+where the drawn blocks' cell files hold devices only and the buffer and the test block keep
+their estimated junction and wire loads. CI does not run the block testbenches, so
 `make blocks` must be run again after a change to cells/.
 
 ## Running
@@ -76,10 +77,10 @@ input at VCM -50 mV and +50 mV.
 Gain and input capacitance are the same with the 40 kOhm source at every corner.
 
 The headroom of the pfets and of xn4 is not read at any corner. The testbench still names the
-bias diode xpd1, which cells/buffer.spice calls xpd, so ngspice rejects the lines that use it
-and the print of the pfet and xn4 figures, and margin_min is never formed. `make blocks` reports this as
-an ngspice error at all nine corners. The nfet margins in the table are worked out from the
-V_DS and V_DSAT that the testbench does print.
+bias diode xpd1, which cells/buffer.spice calls xpd. ngspice rejects every line that uses it,
+among them the print of the pfet and xn4 figures, and margin_min is never formed. `make blocks`
+reports this as an ngspice error at all nine corners. The nfet margins in the table are worked
+out from the V_DS and V_DSAT that the testbench does print.
 
 ## Test block
 
@@ -131,8 +132,7 @@ fall of the output current per volt, and the rest current is the current the out
 VCM at inp = VCM. The same deck builds the conveyor of the conveyor testbench on a second mirror,
 driven by the same step, so gm can be set against 1/Rx and against the z transconductance (the
 change of the current sunk at z per volt on y). The section's zero is set by the z
-transconductance and its pole by gm, so gm over the z transconductance is the ratio that the
-allpass needs at one.
+transconductance and its pole by gm, and the allpass needs their ratio at one.
 
 | Corner | gm (uS) | output at rest (uA) | conveyor z transconductance (uS) | gm Rx | gm over z transconductance |
 |---|---|---|---|---|---|
