@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # klayout.db lives in the EDA tools' Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: setup sim test pytest signoff pending layout layout-png blocks thd-split plots datasheet clean
+.PHONY: setup sim test pytest signoff pending layout layout-png blocks thd-split mismatch plots datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -51,6 +51,10 @@ thd-split: layout
 	    cat build/thd_split/$${netlist}_$$corner/spec/thd_split/$$corner/post.log; \
 	  done; \
 	done
+
+# threshold-mismatch budget of the dc gain, schematic at tt and 20 uA, plain ngspice
+mismatch:
+	$(PYTHON) -m model.mismatch
 
 plots:
 	$(PYTHON) -m model.plots
