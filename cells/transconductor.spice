@@ -1,20 +1,28 @@
 .subckt transconductor vdd vss inp inn out tail vps
 
 * pair, two gm units a side at half ibias, the density of the x port, own isolated p-well on the tail
-xm1a out inp tail tail sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm1b out inp tail tail sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2a d1 inn tail tail sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2b d1 inn tail tail sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm1a out inp tail tail sky130_fd_pr__nfet_01v8_lvt w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm1b out inp tail tail sky130_fd_pr__nfet_01v8_lvt w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm2a d1 inn tail tail sky130_fd_pr__nfet_01v8_lvt w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm2b d1 inn tail tail sky130_fd_pr__nfet_01v8_lvt w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * cascoded pmos load, low-voltage mirror on the vps line, pfet_01v8 for the room its cascodes need at fast process and 105 C
-* 8/0.5 devices, two a side, hold v_dsat near 0.15 V at 25 uA and the mirror pole above 150 MHz
-xp1a l1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp1b l1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* w/l 16, two a side, holds v_dsat near 0.15 V at 25 uA; 11.3/0.7 doubles the area of 8/0.5 for the
+* load's matching, which sets a sixth of the gain's mismatch
+xp1a l1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp1b l1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * cascodes, one size for both sides
 xp1c d1 vps l1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2a l2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2b l2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2a l2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2b l2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp2c out vps l2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vss reaches only the substrate tap ring of the layout
+
+* p-well to deep n-well junction, 30 um2 and 22 um, linear estimate at 0.9 V reverse
+cwell_tail tail vdd 13f
+
+* wire loads
+cw_d1 d1 vss 3f
+cw_tail tail vss 2f
 .ends
