@@ -65,10 +65,4 @@ xpf2 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd
 xpf3 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 xpf4 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 
-* wire loads
-cw_ibias ibias vss 20f
-cw_vnb vnb vss 20f
-cw_vpb vpb vss 20f
-cw_vpc vpc vss 10f
-cw_vps vps vss 10f
 .ends

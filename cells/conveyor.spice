@@ -41,21 +41,4 @@ xpn3 zc nn vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=0.7 ad=4.64 as=4.64 pd=32.58
 xpn3c z vps zc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * folding cascode, passes the fold current less the follower current to z, wide for v_dsat at 40 uA
 xpc z vpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* isolated p-well to deep n-well junctions, 0.28 fF/um2 and 0.3 fF/um at 0.9 V reverse
-* linear estimates, because the kit diode model leaked about 0.8 uA in reverse inside this circuit
-cwell_s s vdd 16f
-cwell_a a vdd 9f
-cwell_x x vdd 9f
-cwell_r r vdd 9f
-
-* wire loads
-cw_s s vss 3f
-cw_u u vss 3f
-cw_nn nn vss 3f
-cw_nd nd vss 2f
-cw_dd dd vss 2f
-cw_fold fold vss 3f
-cw_q q vss 2f
-cw_r r vss 2f
 .ends

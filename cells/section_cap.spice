@@ -8,7 +8,4 @@ xunit4 top bot sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
 * vss reaches only the substrate tap ring of the layout, where the extraction puts the bottom
 * plate's capacitance to the substrate
-
-* bottom plate to substrate, estimated
-cbottom bot vss 42f
 .ends

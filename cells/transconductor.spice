@@ -18,11 +18,4 @@ xp2b l2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=0.7 ad=2.32 as=2.32 pd=16.58
 xp2c out vps l2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vss reaches only the substrate tap ring of the layout
-
-* p-well to deep n-well junction, 30 um2 and 22 um, linear estimate at 0.9 V reverse
-cwell_tail tail vdd 13f
-
-* wire loads
-cw_d1 d1 vss 3f
-cw_tail tail vss 2f
 .ends

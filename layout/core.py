@@ -468,10 +468,10 @@ def riser(row, centre, y, net):
          max(y, track + reach))
 
 
-# lvt nfet units 5/1 as two fingers, each body group in its own hole, left to right
+# lvt nfet units 7/1.4 as two fingers, each body group in its own hole, left to right
 # (body, [(drain, gate)]), xmb | xma xmf xmn | xmu | xls
-LOOP_WIDTH = 2.5
-LOOP_LENGTH = 1.0
+LOOP_WIDTH = 3.5
+LOOP_LENGTH = 1.4
 HOLES = [("a", [("u", "u")]), ("s", [("a", "a"), ("q", "y"), ("nn", "x")]),
          ("x", [("fold", "u")]), ("r", [("vdd", "q")])]
 
@@ -481,15 +481,17 @@ SUBSTRATE = [(4.0, 1.0, ["dd", "vss", "x"], ["dd", "dd"]),
              (2.0, 2.0, ["vss", "vss"], ["q"])]
 SUBSTRATE_WIDTH = 4.0
 
-# pfets as 2/0.5 fingers, the sensing diode and its copies in common centroid
+# sensing diode and its copies as 2.825/0.7 fingers in common centroid, other pfets 2/0.5
 MIRROR_ORDER = ["nd", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "nd"]
+MIRROR_WIDTH = 2.825
+MIRROR_LENGTH = 0.7
 SENSE_CASCODES = [["nd", "nn", "nd"], ["zc", "z", "zc"]]
 FOLD = ["fold", "z", "fold", "z", "fold", "z", "fold", "z", "fold"]
 PFET_WIDTH = 2.0
 PFET_LENGTH = 0.5
 # The pfets end this far short of the vdd bar, which puts the drain via of xmn on the nn track
-# midway between two gate vias of the mirror, where they would otherwise sit 0.17 um apart.
-PFET_BAR_GAP = 1.66
+# midway between two gate vias of the mirror. Half a micron either way merges it with one of them.
+PFET_BAR_GAP = 2.12
 
 # channel tracks from the nfet side up: nfet nets, shared nets, pfet nets
 # An nfet strap to a shared track would short to a pfet strap at the same x that reaches a
@@ -513,7 +515,7 @@ def conveyor(layout):
     pfet_base = snap(channel_top + CHANNEL_CLEARANCE + GATE_BAR_GAP + GATE_BAR_WIDTH)
     vss_tap = base - SUBSTRATE_WIDTH - rail_offset - RING_WIDTH
     hole_tap = base - LOOP_WIDTH - hole_offset - RING_WIDTH
-    vdd_tap = pfet_base + PFET_WIDTH + rail_offset
+    vdd_tap = pfet_base + max(PFET_WIDTH, MIRROR_WIDTH) + rail_offset
 
     # substrate nfets
     substrate = Row(cell, base, 1, "vss", vss_tap + RING_WIDTH / 2, tracks, vias)
@@ -561,10 +563,11 @@ def conveyor(layout):
     pfet = Row(cell, pfet_base, -1, "vdd", vdd_tap + RING_WIDTH / 2, tracks, vias)
     riser(pfet, bar + RING_WIDTH / 2, tracks["vdd"], "vdd")
     nets, gates = units(MIRROR_ORDER, "vdd", "nn", "vdd", 2)
-    fingers = [len(gates)] + [len(nets) - 1 for nets in SENSE_CASCODES] + [len(FOLD) - 1]
-    length = sum(span(PFET_LENGTH, count) for count in fingers) + 3.5 * ISLAND_GAP
+    fingers = [len(nets) - 1 for nets in SENSE_CASCODES] + [len(FOLD) - 1]
+    length = span(MIRROR_LENGTH, len(gates)) + sum(
+        span(PFET_LENGTH, count) for count in fingers) + 3.5 * ISLAND_GAP
     pfet_left = snap(bar - PFET_BAR_GAP - length)
-    regular = [pfet.island(pfet_left, PFET_WIDTH, PFET_LENGTH, nets, gates)]
+    regular = [pfet.island(pfet_left, MIRROR_WIDTH, MIRROR_LENGTH, nets, gates)]
     for nets in SENSE_CASCODES:
         regular.append(pfet.island(regular[-1][2] + ISLAND_GAP, PFET_WIDTH, PFET_LENGTH, nets,
                                    ["vps"] * (len(nets) - 1)))
@@ -592,11 +595,13 @@ def conveyor(layout):
 DNWELL_ENCLOSURE = 1.03
 RING_OVERLAP = 0.4
 
-# pair 5/1 and load 8/0.5, one finger a device
-PAIR_WIDTH = 5.0
-PAIR_LENGTH = 1.0
-LOAD_WIDTH = 8.0
-LOAD_LENGTH = 0.5
+# pair 7/1.4, load 11.3/0.7 and its cascodes 8/0.5, one finger a device
+PAIR_WIDTH = 7.0
+PAIR_LENGTH = 1.4
+LOAD_WIDTH = 11.3
+LOAD_LENGTH = 0.7
+LOAD_CASCODE_WIDTH = 8.0
+LOAD_CASCODE_LENGTH = 0.5
 DUMMY_GAP = 0.3
 CASCODE_GAP = 1.0
 
@@ -656,16 +661,17 @@ def transconductor(layout):
     # load between two dummies, a cascode outside each
     load_span = span(LOAD_LENGTH, len(LOAD_GATES))
     dummy_span = span(LOAD_LENGTH, 2)
-    cascode_span = span(LOAD_LENGTH, 1)
+    cascode_span = span(LOAD_CASCODE_LENGTH, 1)
     x = snap(-load_span / 2 - DUMMY_GAP - dummy_span - CASCODE_GAP - cascode_span)
     nets, gates = LOAD_CASCODES[0]
-    load = [pmos.island(x, LOAD_WIDTH, LOAD_LENGTH, nets, gates)]
+    load = [pmos.island(x, LOAD_CASCODE_WIDTH, LOAD_CASCODE_LENGTH, nets, gates)]
     load.append(dummy(pmos, load[-1][2] + CASCODE_GAP, LOAD_WIDTH, LOAD_LENGTH))
     load.append(pmos.island(load[-1][2] + DUMMY_GAP, LOAD_WIDTH, LOAD_LENGTH, LOAD_NETS,
                             LOAD_GATES))
     load.append(dummy(pmos, load[-1][2] + DUMMY_GAP, LOAD_WIDTH, LOAD_LENGTH))
     nets, gates = LOAD_CASCODES[1]
-    load.append(pmos.island(load[-1][2] + CASCODE_GAP, LOAD_WIDTH, LOAD_LENGTH, nets, gates))
+    load.append(pmos.island(load[-1][2] + CASCODE_GAP, LOAD_CASCODE_WIDTH, LOAD_CASCODE_LENGTH,
+                            nets, gates))
 
     # implants and taps
     cover(cell, NSDM, pair, IMPLANT_MARGIN)
