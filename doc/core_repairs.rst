@@ -54,6 +54,6 @@ the shunt is three 10/0.35 lvt devices.
 Figures
 -------
 
-From the sign-off run on the extracted core: THD 3.48% at worst (ff, -40 C), supply rejection
-24.0 dB at ss, -40 C and 50 uA and 33.9 dB at 2 uA, rest offset of the summing node -11.8 mV at
-ss, -40 C, stability 13.6% overshoot, power 0.438 mW at tt and 20 uA.
+The figures of every row, on the schematic and on the extracted core, are in the results table
+of the README. The gm units, the sinking mirror and the transconductor's load were later given
+twice their area at the same W/L for matching (mismatch budget in doc/), a change of size only.

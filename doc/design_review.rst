@@ -155,41 +155,44 @@ ss_cold, ss_hot, ff_cold and ff_hot.
        at fast process and 105 C.
      - serious
      - pfet_01v8 sensing mirrors on a cascode line of their own, a cascoded summing-node sink,
-       96/6 pmos bias units. Rows rest_offset and rest_offset_hot_fast_low_supply, from a
-       transient after a supply ramp.
-     - rest bench: -11.8 mV at ss_cold and 20 uA and +10.2 mV at ff_hot and 2 uA (listed),
-       6.7 mV at most at the other corners, 3.6 mV at ff_hot carried to 1.62 V (met).
+       96/6 pmos bias units, gm units of twice the area. Rows rest_offset and
+       rest_offset_hot_fast_low_supply, from a transient after a supply ramp.
+     - rest bench: -9.7 mV at ss_cold and 20 uA, +8.2 mV at ff_hot and 2 uA, 2.8 mV at ff_hot
+       carried to 1.62 V (met). The schematic with its estimated loads reads -10.1 mV.
    * - C3
      - THD 1.7 to 4.2% at the first four corners and 11.2% at ff_hot.
      - serious
      - Balance and headroom first (C1, C2). A transconductor with the x port's own class-AB law
-       was built and run, and set aside (THD attempt 4 of the design failures).
-     - Row thd: 0.95% at ss_hot to 3.48% at ff_cold (thd bench). Listed after five attempts.
-       Row thd_hot_fast_low_supply: 1.24% (met).
+       was built and run, and set aside (THD attempt 4 of the design failures). The split of
+       the distortion between the blocks is recorded in doc/.
+     - Row thd: 0.97% at ss_hot to 3.46% at ff_cold (thd bench). Listed after five attempts.
+       Row thd_hot_fast_low_supply: 1.28% (met).
    * - C4
      - The level shift of THD attempt 2 was set aside for 0.2 dB of supply rejection.
      - serious
      - The level shift is in the design (C1), and the supply rejection at 2 uA was mended
        separately in the bias line and the buffer.
-     - Row psrr at 2 uA: 33.9 dB at ss_cold, 34.9 dB and more at the other corners. Listed.
+     - Row psrr at 2 uA: 34.3 dB at ss_cold, 35.3 dB and more at the other corners (met).
    * - C5
      - Supply rejection at ss_cold and 50 uA is 19.1 dB.
      - serious
      - Row psrr locked at 2, 20 and 50 uA. The buffer's level shift no longer has its drain on
        VDD.
-     - Row psrr: 24.0 dB at ss_cold and 25.6 dB at ss_hot, at 50 uA; 41.2 dB at 20 uA. Listed.
+     - Row psrr: 26.7 dB at ss_cold and 27.7 dB at ss_hot, at 50 uA (listed); 44.1 dB at
+       20 uA.
    * - C6
      - The buffer takes about 60% of the current.
      - minor
      - The buffer's follower, zero and level shift cut from 3, 3 and 1.5 to 2, 2 and 1 x IBIAS.
-     - Row power: 0.438 mW at tt and 20 uA (power bench), against 0.532 mW before.
+     - Row power: 0.437 mW at tt and 20 uA (power bench), against 0.532 mW before.
    * - C7
      - The flat rows under 30 mismatch samples read -0.88 dB at worst.
      - minor
-     - Rows flat_max_mismatch and flat_min_mismatch. The devices that set the sigma are
-       ranked in the mismatch record in doc/; the units are not resized yet.
-     - -1.40 dB in one sample on the extracted core (-0.98 dB on the schematic), listed;
-       +0.57 dB at most, met.
+     - The threshold-mismatch budget in doc/ ranks the devices: the x port's translinear loop,
+       the sinking half's mirror and the transconductor's load. Those three groups now have
+       twice their first area.
+     - flat_min_mismatch -0.87 dB and flat_max_mismatch +0.83 dB on the extracted core (met).
+       dc_gain_sigma 0.038 (stretch, listed).
    * - C8
      - A fault planted in the conveyor's schematic no longer reaches a drawn conveyor.
      - serious
@@ -202,12 +205,12 @@ ss_cold, ss_hot, ff_cold and ff_hot.
      - minor
      - Block testbenches for the conveyor and the transconductor, the kit found under
        $PDK_ROOT, run at the corners and crossings by ``make blocks``.
-     - The crossing table in doc/.
+     - The crossing table in doc/. No block stops working at a crossing.
    * - C10
      - Drawn cells hold ideal wire and well estimates, which LVS rejects.
      - serious
      - The four drawn cells hold devices only. section_cap's VSS port is a substrate tap ring.
-       The schematic figures of the README come from commit 05ac856, where the estimates were
+       The schematic figures of the README come from commit 3a31b59, where the estimates were
        still in.
      - Configurations conveyor, transconductor, bias_mirror and section_cap: DRC, LVS and one
        row each, all passed.
@@ -216,14 +219,14 @@ ss_cold, ss_hot, ff_cold and ff_hot.
      - serious
      - Row headroom at ss_cold and ff_hot, 2, 10 and 50 uA, over every device that carries
        current but the test-mode switches.
-     - headroom bench: 58 mV at ss_cold and 10 uA; -2 mV at ss_cold and 2 uA (the copy of the
-       sensing diode into z); -58 mV at ss_cold and 50 uA (the nmos under the vps diode); -73 to
-       -304 mV at ff_hot (the low-voltage cascode of the pmos reference). Listed.
+     - headroom bench: 60 mV at ss_cold and 10 uA; -0.3 mV at ss_cold and 2 uA (the
+       transconductor's load copy); -58 mV at ss_cold and 50 uA (the nmos under the vps diode);
+       -73 to -304 mV at ff_hot (the low-voltage cascode of the pmos reference). Listed.
    * - C12
      - The offset and THD at fast process, 105 C and 1.62 V fall on no corner.
      - minor
      - Rows rest_offset_hot_fast_low_supply and thd_hot_fast_low_supply.
-     - 3.6 mV and 1.24% (rest and thd benches), met.
+     - 2.8 mV and 1.28% (rest and thd benches), met.
 
 Review of a class-AB core
 -------------------------

@@ -172,7 +172,9 @@ and the summing node rests 11 to 12 mV low (rest bench). The x-port units at 10/
 5/1 brought the difference to 6% at 20 uA, but the follower loop then rang (stab 32% to 75%) and
 the gain peaked by 0.86 dB at 20 MHz (ac bench, ff_cold), so they were taken back. A cascode
 that gives both devices the same drain voltage needs one more V_GS above s, which the follower
-does not have at fast process and 105 C. The row rest_offset is listed.
+does not have at fast process and 105 C. With the units at twice their area for matching
+(next entries but one) the extracted core reads -9.7 mV at ss_cold and 20 uA, under the row's
+10 mV, and the schematic with its estimated loads -10.1 mV.
 
 Supply rejection at 2 uA
 ------------------------
@@ -196,8 +198,8 @@ on a clean supply OUT read -41.9 dB, and with the follower's pmos feed on a clea
 shift at 1 um (24.7 dB), a third shunt device (26.4 dB), and every pmos of the buffer at twice
 its width (23.7 dB). The level shift's drain now sits on the follower's drain, which the
 follower's feed supplies, so the level shift no longer sees VDD. With three shunt devices
-supply rejection at 2 uA reads 33.9 dB at worst and at 50 uA 24.0 dB at ss_cold (psrr bench on
-the extracted core). At 50 uA the follower's feed keeps only 0.1 V of V_SD at ss_cold and the
+supply rejection at 2 uA read 33.9 dB at worst and at 50 uA 24.0 dB at ss_cold (psrr bench on
+the extracted core), and with the larger units of the mismatch entry 34.3 dB and 26.7 dB. At 50 uA the follower's feed keeps only 0.1 V of V_SD at ss_cold and the
 summing node itself reads -30.7 dB at ss_hot. A fourth shunt device gave 34.2 dB at 2 uA but
 took the buffer follower's margin at fast process, 105 C and 1.98 V to 44 mV, under its row's
 50 mV (buffer bench). The row psrr is listed.
@@ -233,8 +235,11 @@ shift above.
 A review of the class-AB design note (design review, class-AB core) estimated from the pair's
 simulated law that even ideal matched laws leave 2.2% of third harmonic at -40 C with 5/1 units,
 and that 2/1 units would bring it under 0.8% at every corner with C between 2.6 and 4.7 pF,
-at the cost of u reaching 1.60 V at ss_cold and 50 uA. THD is listed with 3.48% at ff_cold,
-3.17% at ss_cold, 1.82% at tt, 1.24% at ff_hot and 0.95% at ss_hot (thd bench, extracted core).
+at the cost of u reaching 1.60 V at ss_cold and 50 uA. The split of the distortion (recorded
+in doc/, ``make thd-split``) puts the larger share in the transconductor, mostly third
+harmonic, and most of the second harmonic on the summing node's rest offset. THD is listed
+with 3.46% at ff_cold, 3.12% at ss_cold, 1.81% at tt, 1.26% at ff_hot and 0.97% at ss_hot (thd
+bench, extracted core).
 
 Headroom bench on the extracted core
 ------------------------------------
@@ -250,8 +255,14 @@ Mismatch on the extracted core
 On the schematic the 30 mismatch samples read -0.98 dB at worst for flat_min_mismatch. On the
 extracted core they read -1.40 dB, five samples under -1.0 dB, and dc_gain_sigma rose from
 0.045 to 0.054 (ac and dcgain benches). The drawn units are split into fingers, each of which
-draws its own mismatch, and the fixed seeds fall on other devices. The x-port units are not
-resized yet, so the row is listed.
+draws its own mismatch, and the fixed seeds fall on other devices. The threshold-mismatch
+budget (``make mismatch``) put 56% of the gain's variance in the x port's translinear loop,
+21% in the sinking half's mirror and 17% in the transconductor's load. Those three groups now
+have twice their area (the gm units 7/1.4, the mirror 22.6/0.7, the load 11.3/0.7, each at the
+same W/L), and the extracted core reads -0.87 dB at worst, with dc_gain_sigma at 0.038. The
+flat gain at 20 MHz rose from 0.62 dB to 0.88 dB at ff_hot (ac bench), because the larger gates
+slow the x port and the load mirror. A sigma of 0.02 would need about six times the first area,
+which was not tried, because twice the area already took the flat gain to 0.88 dB.
 
 Top plate sheet counted as wiring
 ---------------------------------

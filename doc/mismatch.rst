@@ -7,7 +7,8 @@ currents and their densities match. The section is untrimmed. Under the kit's
 fixed-seed mismatch the test-mode gain of the dcgain bench has a sigma over mean of 0.045 on the
 schematic, against a stretch goal of 0.02. This section records which devices set that figure.
 
-Every figure below is from the schematic (cells/ of commit 0130f57) at tt, 27 C, 1.8 V and
+Every figure below, but those of the last section, is from the schematic (cells/ of commit
+0130f57, the first sizes) at tt, 27 C, 1.8 V and
 20 uA, made by ``python3 -m model.mismatch``, which writes build/mismatch/budget.md. The
 extracted netlists renumber their devices, so the budget is run in plain ngspice on the cell
 files.
@@ -248,7 +249,7 @@ stays where it is, the sizes become the following.
    :header-rows: 1
 
    * - Group
-     - Today
+     - First sizes
      - At 6 times the area
      - Added gate capacitance
    * - Conveyor translinear loop
@@ -273,3 +274,14 @@ simulated.
 
 Enlarging the bias mirror feeds as well would lower the factor to 4.5, but xpu and xpd are
 already 576 um2 each, on a vpb line that carries about 13.7 pF of gates.
+
+At twice the area
+-----------------
+
+The three groups were then given twice their first area at the same W/L (the gm units 7/1.4,
+the sinking mirror 22.6/0.7, the load 11.3/0.7). The same
+command on those cells gives a sum of 0.0311, with the loop at 51% of the variance, the
+sinking mirror at 21% and the load at 16%, against 0.034 from the 30-sample dcgain run on the
+schematic and 0.038 on the extracted core (sign-off run). The flat gain under mismatch reads
+-0.87 dB at worst on the extracted core, and the flat gain at 20 MHz rose from 0.62 dB to
+0.88 dB at ff_hot, 0.12 dB under its limit. A further step was not tried.

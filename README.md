@@ -33,48 +33,48 @@ The extracted figures are from `signoff run signoff/priphase.toml` on this commi
 conveyor, transconductor, bias mirror and section_cap are drawn by layout/core.py and simulated
 from Magic's extraction (capacitance only); the buffer and the test block are simulated from
 their schematics with estimated junction and wire loads. The schematic figures are from the same
-command on commit 05ac856, where the drawn blocks' cell files still held their estimated loads
-and no layout was used. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold
+command on commit 3a31b59, the same devices with the drawn blocks' estimated loads in their cell
+files and no layout used. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 105 C).
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| flat_max, gain 10 kHz to 20 MHz, 20 uA | at most 1.0 dB | 0.55 dB | 0.62 dB | ff_hot | met |
-| flat_min, gain 10 kHz to 20 MHz, 20 uA | at least -1.0 dB | -0.34 dB | -0.52 dB | ss_cold | met |
-| tune_low, f90 at 2 uA | at most 1.5 MHz | 0.95 MHz | 0.92 MHz | ff_cold | met |
-| tune_high, f90 at 50 uA | at least 6 MHz | 6.75 MHz | 6.51 MHz | ss_hot | met |
-| psrr, 50 mV at 1 MHz on VDD, 2, 20, 50 uA | at least 34 dB | 24.6 dB | 24.0 dB | ss_cold, 50 uA | missed (33.9 dB at 2 uA, 41.2 dB at 20 uA) |
-| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 3.76% | 3.48% | ff_cold | missed (1.82% at tt) |
+| flat_max, gain 10 kHz to 20 MHz, 20 uA | at most 1.0 dB | 0.82 dB | 0.88 dB | ff_hot | met |
+| flat_min, gain 10 kHz to 20 MHz, 20 uA | at least -1.0 dB | -0.28 dB | -0.43 dB | ss_cold | met |
+| tune_low, f90 at 2 uA | at most 1.5 MHz | 0.94 MHz | 0.91 MHz | ff_cold | met |
+| tune_high, f90 at 50 uA | at least 6 MHz | 6.72 MHz | 6.53 MHz | ss_hot | met |
+| psrr, 50 mV at 1 MHz on VDD, 2, 20, 50 uA | at least 34 dB | 27.5 dB | 26.7 dB | ss_cold, 50 uA | missed at 50 uA (34.3 dB at 2 uA, 44.1 dB at 20 uA) |
+| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 3.74% | 3.46% | ff_cold | missed (1.81% at tt) |
 | noise, 10 kHz to 20 MHz, 20 uA (.noise estimate) | at most 300 uVrms | 195 uVrms | 194 uVrms | ff_hot | met |
-| power, 20 uA | at most 0.55 mW | 0.439 mW | 0.438 mW | tt | met |
-| function_typical, phase at f90, 20 uA | 87 to 93 deg | 90.0 deg | 90.1 deg | tt | met |
-| function, phase at f90, 20 uA | 87 to 93 deg | 90.1 deg | 90.1 deg | ff_hot | met |
+| power, 20 uA | at most 0.55 mW | 0.439 mW | 0.437 mW | tt | met |
+| function_typical, phase at f90, 20 uA | 87 to 93 deg | 90.0 deg | 90.0 deg | tt | met |
+| function, phase at f90, 20 uA | 87 to 93 deg | 89.9 deg | 89.9 deg | ss_cold | met |
 | stability, overshoot at 2, 20, 50 uA | at most 20% | 13.5% | 13.6% | ff_cold | met |
 | model_fp, model_phase | 8%, 3 deg | | | | model not built |
-| flat_max_mismatch, 30 samples, 20 uA | at most 1.0 dB | 0.53 dB | 0.57 dB | tt | met |
-| flat_min_mismatch, 30 samples, 20 uA | at least -1.0 dB | -0.98 dB | -1.40 dB | tt | missed on the extracted core |
-| dc_gain_sigma (stretch), 30 samples | at most 0.02 | 0.045 | 0.054 | tt | missed |
-| spur (stretch), 25 MHz square on VDD | at most -50 dBc | -35.9 dBc | -35.9 dBc | ss_cold | missed |
+| flat_max_mismatch, 30 samples, 20 uA | at most 1.0 dB | 0.76 dB | 0.83 dB | tt | met |
+| flat_min_mismatch, 30 samples, 20 uA | at least -1.0 dB | -0.75 dB | -0.87 dB | tt | met |
+| dc_gain_sigma (stretch), 30 samples | at most 0.02 | 0.034 | 0.038 | tt | missed |
+| spur (stretch), 25 MHz square on VDD | at most -50 dBc | -36.5 dBc | -36.3 dBc | ss_cold | missed |
 
 The project adds rows of its own:
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| psrr_vcm, 50 mV on VDD and 0.2 mV on VCM in phase | at least 34 dB | 23.6 dB | 23.1 dB | ss_cold, 50 uA | missed |
-| rest_offset, NO against VCM after a supply ramp, 2, 20, 50 uA | within 10 mV | -12.2 mV | -11.8 mV | ss_cold, 20 uA | missed (+10.2 mV at ff_hot, 2 uA) |
-| rest_offset_hot_fast_low_supply, ff_hot at 1.62 V | within 10 mV | 2.7 mV | 3.6 mV | 2 uA | met |
-| thd_hot_fast_low_supply, ff_hot at 1.62 V | at most 1.5% | 1.33% | 1.24% | | met |
+| psrr_vcm, 50 mV on VDD and 0.2 mV on VCM in phase | at least 34 dB | 26.1 dB | 25.4 dB | ss_cold, 50 uA | missed |
+| rest_offset, NO against VCM after a supply ramp, 2, 20, 50 uA | within 10 mV | -10.1 mV | -9.7 mV | ss_cold, 20 uA | met on the extracted core |
+| rest_offset_hot_fast_low_supply, ff_hot at 1.62 V | within 10 mV | -2.3 mV | 2.8 mV | 2 uA | met |
+| thd_hot_fast_low_supply, ff_hot at 1.62 V | at most 1.5% | 1.33% | 1.28% | | met |
 | headroom, least V_DS - V_DSAT of every device but the test switches, +-50 mV | at least 50 mV | -304 mV | -304 mV | ff_hot, 50 uA | missed |
 | buffer_hot_fast, buffer follower margin at ff, 105 C, 1.98 V, 2 uA | at least 50 mV | 60 mV | 60 mV | | met |
-| transconductor_sign, fall of the output current per volt | at least 1 uS | 141 uS | 141 uS | ss_hot | met |
+| transconductor_sign, fall of the output current per volt | at least 1 uS | 142 uS | 142 uS | ss_hot | met |
 
 Each drawn block has its own configuration of kind analog, with DRC in KLayout and Magic, LVS
 and one row on the block alone, and each passes:
 
 | Configuration | Row | Extracted, over the five corners | Area |
 |---|---|---|---|
-| signoff/conveyor.toml | x-port resistance, 4 to 8 kOhm | 4.80 to 6.85 kOhm | 1632 um2 |
-| signoff/transconductor.toml | transconductance, 125 to 230 uS | 147 to 197 uS | 600 um2 |
+| signoff/conveyor.toml | x-port resistance, 4 to 8 kOhm | 4.91 to 6.83 kOhm | 2040 um2 |
+| signoff/transconductor.toml | transconductance, 125 to 230 uS | 147 to 200 uS | 820 um2 |
 | signoff/bias_mirror.toml | fold source against IBIAS, 0.95 to 1.05 | 1.016 to 1.027 | 10969 um2 |
 | signoff/section_cap.toml | capacitance, 4.3 to 5.8 pF | 4.47 to 5.67 pF | 2947 um2 |
 
