@@ -292,3 +292,63 @@ was not built, and the class-AB transconductor was run and set aside (THD attemp
      - minor
      - The transconductor stays a differential pair; the drawn conveyor and transconductor
        place their isolated p-wells over deep n-well.
+
+Review of the core repairs
+--------------------------
+
+The repairs of C1 to C12 changed the conveyor's follower, the sensing mirrors, the summing-node
+sink, the bias line and the buffer. A design note of those changes (doc/, core repairs) had one
+review pass that had only the specification and that note. It rebuilt each cell in ngspice from
+the note alone, with ideal reference currents, and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 55
+
+   * - Id
+     - Failing case
+     - Severity
+     - Disposition
+   * - B1
+     - At ff, 105 C, 1.98 V and 2 uA the follower keeps 53 mV of V_DS - V_DSAT at VCM and 6 mV
+       at VCM + 50 mV, and that stage alone gives 1.64% THD for a 50 mV input at 2 uA. A
+       level-shift current that does not scale with IBIAS keeps 99 mV.
+     - serious
+     - Held in part. The review's cell carried a shunt current of IBIAS/4; in the section it
+       carries three rest currents, and the operating-point probe of the section reads 0.13 V
+       at VCM. THD is judged at the 4 MHz bias (11 to 16 uA), and the review's figure for the
+       stage at 10 uA is 0.02%. No row covers THD at 2 uA. The section has no
+       reference but IBIAS, so a constant level-shift current was not built.
+   * - B2
+     - The 96/6 feed of q couples VDD into q through its drain junction, and its follower cell
+       alone reads -33.1 dB at ss, -40 C, 2 uA against -38.8 dB with a 32/2 feed.
+     - serious
+     - Not seen in the section, where the 96/6 bias line raised supply rejection at 2 uA from
+       33.2 dB to 34.3 dB (psrr bench, extracted core), because several paths partly cancel at
+       the summing node. The row psrr is met at 2 uA and listed at 50 uA.
+   * - B3
+     - The summing-node sink's units sit at 55 to 88 mV of V_DS if their gates are on the
+       IBIAS pin, or need 0.81 V if they are stacked diodes.
+     - serious
+     - Not held: the units' gates are on the vnb line and their cascodes' gates on the IBIAS
+       pin, as in the input leg, so the units sit at the diode's V_DS, 0.5 to 0.75 V. The note
+       did not say where the gates go.
+   * - B4
+     - The vps diode cannot carry a unit's current at 50 uA, and vps falls to 29 mV at ss,
+       -40 C, 1.62 V, with the nmos unit under it at 29 mV of V_DS.
+     - minor
+     - Held: the headroom bench reads -58 mV on that unit at ss_cold and 50 uA. The cascodes on
+       vps stay saturated (the review's deck, 0.12 V of margin at least). Listed under headroom.
+   * - B5
+     - The note's own figures miss the limits of THD, supply rejection and rest offset without
+       saying so.
+     - serious
+     - The note now points to the results table of the README, and every missed row is in
+       signoff/pending.
+   * - B6
+     - With the level shift drawing from the follower's feed, the follower keeps 2 x IBIAS and
+       the shunt gate loads x, so the buffer's stability needs a new run with the real load.
+     - minor
+     - The follower keeps 2 x IBIAS as before the change, the load of 2 pF and 20 kOhm returns
+       to VCM, and row stability, with that load, reads 13.6% at worst (stab bench, extracted
+       core).
