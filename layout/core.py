@@ -353,6 +353,13 @@ TRACKS = ["vnb", "tail", "sinkc", "sink", "biasr", "nb", "nfd", "ibuf", "ibias",
 PORTS = ["ibias", "vnb", "vpc", "vps", "tail", "sink", "ibuf", "biasu", "biasq", "biasr", "biasf"]
 
 
+def channel_tracks(nmos_base, names):
+    """metal2 track centres above an nmos row's gate bars, and the channel's top edge"""
+    first_track = nmos_base + GATE_BAR_GAP + GATE_BAR_WIDTH + CHANNEL_CLEARANCE + TRACK_WIDTH / 2
+    tracks = {net: first_track + index * TRACK_PITCH for index, net in enumerate(names)}
+    return tracks, tracks[names[-1]] + TRACK_WIDTH / 2
+
+
 def bias_mirror(layout):
     cell = layout.create_cell("bias_mirror")
     vias = {}
@@ -362,9 +369,7 @@ def bias_mirror(layout):
     # (LU.3), so a second strip runs between their gate bars and the channel. Its li is tied to
     # vdd only at the ends, because the straps into the channel cross it on metal1.
     nmos_base = NMOS_WIDTH
-    first_track = nmos_base + GATE_BAR_GAP + GATE_BAR_WIDTH + CHANNEL_CLEARANCE + TRACK_WIDTH / 2
-    tracks = {net: first_track + index * TRACK_PITCH for index, net in enumerate(TRACKS)}
-    channel_top = tracks[TRACKS[-1]] + TRACK_WIDTH / 2
+    tracks, channel_top = channel_tracks(nmos_base, TRACKS)
     rail_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
     well_tap = snap(channel_top + CHANNEL_CLEARANCE)
     pmos_base = well_tap + RING_WIDTH + rail_offset
@@ -507,9 +512,7 @@ def conveyor(layout):
 
     # rows and channel
     base = 0.0
-    first_track = base + GATE_BAR_GAP + GATE_BAR_WIDTH + CHANNEL_CLEARANCE + TRACK_WIDTH / 2
-    tracks = {net: first_track + index * TRACK_PITCH for index, net in enumerate(CONVEYOR_TRACKS)}
-    channel_top = tracks[CONVEYOR_TRACKS[-1]] + TRACK_WIDTH / 2
+    tracks, channel_top = channel_tracks(base, CONVEYOR_TRACKS)
     rail_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
     hole_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + HOLE_TAP_CLEARANCE
     pfet_base = snap(channel_top + CHANNEL_CLEARANCE + GATE_BAR_GAP + GATE_BAR_WIDTH)
@@ -639,9 +642,7 @@ def transconductor(layout):
 
     # rows and channel
     nmos_base = PAIR_WIDTH
-    first_track = nmos_base + GATE_BAR_GAP + GATE_BAR_WIDTH + CHANNEL_CLEARANCE + TRACK_WIDTH / 2
-    tracks = {net: first_track + index * TRACK_PITCH for index, net in enumerate(GM_TRACKS)}
-    channel_top = tracks[GM_TRACKS[-1]] + TRACK_WIDTH / 2
+    tracks, channel_top = channel_tracks(nmos_base, GM_TRACKS)
     rail_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
     pmos_base = snap(channel_top + CHANNEL_CLEARANCE + GATE_BAR_WIDTH + GATE_BAR_GAP)
     tail_tap = nmos_base - PAIR_WIDTH - rail_offset - RING_WIDTH

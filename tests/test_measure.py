@@ -567,19 +567,14 @@ def test_show_table_missing_file_fails(tmp_path):
         measure.read_show(tmp_path / "absent.txt")
 
 
-def test_show_table_garbled_value_fails(tmp_path):
-    text = (CASES / "show_margins.txt").read_text().replace("0.450000", "0.45x", 1)
-    path = tmp_path / "garbled.txt"
-    path.write_text(text)
-    with pytest.raises(ValueError, match="not a number"):
-        measure.read_show(path)
-
-
-def test_show_table_short_row_fails(tmp_path):
-    text = (CASES / "show_margins.txt").read_text().replace("0.180000              0.050000", "0.180000", 1)
-    path = tmp_path / "short.txt"
-    path.write_text(text)
-    with pytest.raises(ValueError, match="values for 3 devices"):
+@pytest.mark.parametrize("old, new, message", [
+    ("0.450000", "0.45x", "not a number"),
+    ("0.180000              0.050000", "0.180000", "values for 3 devices"),
+])
+def test_show_table_damaged_row_fails(tmp_path, old, new, message):
+    path = tmp_path / "damaged.txt"
+    path.write_text((CASES / "show_margins.txt").read_text().replace(old, new, 1))
+    with pytest.raises(ValueError, match=message):
         measure.read_show(path)
 
 
