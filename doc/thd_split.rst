@@ -7,7 +7,8 @@ section between the conveyor, the transconductor and the buffer at tt and at ff_
 corner. One block at a time is replaced by an ideal linear stand-in of the same small-signal
 value at the operating point of the whole section. The stand-ins exist only in the diagnostic
 testbench benches/thd_split.sp and are not part of the design, so no figure below is a
-sign-off figure.
+sign-off figure. The results on this page are from one run of ``make thd-split`` on the cells of
+commit be0e4c6, and each table names the netlist it was taken from.
 
 Method
 ------
@@ -50,20 +51,20 @@ small-signal value must keep the 90 degree frequency, and every case comes withi
      - tt
      - ff_cold
    * - IBIAS (uA)
-     - 15.60
-     - 11.09
+     - 15.74
+     - 11.18
    * - 1/Rx (uS), lag (deg)
-     - 136.1, 1.48
-     - 122.1, 1.62
+     - 138.6, 1.95
+     - 124.2, 2.16
    * - gm (uS), capacitance (fF)
-     - 139.1, -31.7
-     - 122.4, -33.1
+     - 140.9, -64.6
+     - 124.8, -67.1
    * - z line output (uS), capacitance (fF)
-     - 0.063, 63.2
-     - 0.052, 58.2
+     - 0.054, 63.3
+     - 0.044, 58.3
    * - f90 whole, ideal gm, ideal conveyor (MHz)
-     - 4.000, 4.006, 3.989
-     - 3.997, 4.003, 3.984
+     - 4.000, 4.007, 3.986
+     - 3.997, 4.004, 3.981
 
 Results
 -------
@@ -71,7 +72,7 @@ Results
 Harmonics are read at NO from an FFT over the last two of five periods. THD takes harmonics 2 to
 9 (thd_pct of model/measure.py), and the rest offset is V(NO) - V(VCM) at the operating point.
 
-.. list-table:: tt (1.8 V, 27 C), extracted core, IBIAS 15.60 uA
+.. list-table:: tt (1.8 V, 27 C), extracted core, IBIAS 15.74 uA
    :header-rows: 1
    :widths: 28 12 12 12 12 12
 
@@ -82,31 +83,31 @@ Harmonics are read at NO from an FFT over the last two of five periods. THD take
      - HD3 (%)
      - Rest offset (mV)
    * - whole
+     - 1.80
      - 1.81
-     - 1.82
-     - 1.02
-     - 1.50
-     - -4.8
+     - 0.99
+     - 1.51
+     - -4.0
    * - ideal gm
-     - 0.81
-     - 0.82
-     - 0.39
-     - 0.71
-     - -3.2
+     - 0.84
+     - 0.84
+     - 0.47
+     - 0.70
+     - -2.6
    * - ideal conveyor
-     - 1.12
-     - 1.12
-     - 0.13
-     - 1.11
-     - -1.8
+     - 1.15
+     - 1.15
+     - 0.16
+     - 1.13
+     - -1.7
    * - ideal conveyor, shifted
-     - 1.27
-     - 1.28
-     - 0.61
-     - 1.12
-     - -4.8
+     - 1.25
+     - 1.25
+     - 0.52
+     - 1.14
+     - -4.0
 
-.. list-table:: ff_cold (1.98 V, -40 C), extracted core, IBIAS 11.09 uA
+.. list-table:: ff_cold (1.98 V, -40 C), extracted core, IBIAS 11.18 uA
    :header-rows: 1
    :widths: 28 12 12 12 12 12
 
@@ -117,29 +118,29 @@ Harmonics are read at NO from an FFT over the last two of five periods. THD take
      - HD3 (%)
      - Rest offset (mV)
    * - whole
-     - 3.47
-     - 3.48
-     - 1.89
-     - 2.90
-     - -4.9
+     - 3.45
+     - 3.46
+     - 1.73
+     - 2.98
+     - -4.0
    * - ideal gm
-     - 1.57
-     - 1.58
-     - 0.60
-     - 1.45
-     - -3.3
+     - 1.61
+     - 1.62
+     - 0.66
+     - 1.47
+     - -2.5
    * - ideal conveyor
-     - 1.96
-     - 1.96
-     - 0.21
-     - 1.95
-     - -1.9
+     - 2.03
+     - 2.04
+     - 0.25
+     - 2.01
+     - -1.7
    * - ideal conveyor, shifted
-     - 2.24
-     - 2.24
-     - 1.07
-     - 1.96
-     - -4.9
+     - 2.22
+     - 2.22
+     - 0.90
+     - 2.02
+     - -4.0
 
 On the schematics of every block the split is the same, with slightly higher figures.
 
@@ -148,37 +149,39 @@ On the schematics of every block the split is the same, with slightly higher fig
    :widths: 28 18 18
 
    * - Case
-     - tt, 15.00 uA
-     - ff_cold, 10.65 uA
+     - tt, 15.15 uA
+     - ff_cold, 10.71 uA
    * - whole
-     - 1.97, -5.2
-     - 3.75, -5.4
+     - 1.93, -4.4
+     - 3.72, -4.4
    * - ideal gm
-     - 0.86, -3.7
-     - 1.67, -3.8
+     - 0.88, -2.9
+     - 1.72, -2.9
    * - ideal conveyor
-     - 1.18, -1.8
-     - 2.04, -1.9
+     - 1.20, -1.7
+     - 2.13, -1.7
    * - ideal conveyor, shifted
-     - 1.38, -5.2
-     - 2.42, -5.4
-
-The whole case reproduces benches/thd.sp, run on the same four netlists and corners (IBIAS and
-THD at OUT agree to the digits printed).
+     - 1.34, -4.4
+     - 2.38, -4.4
 
 What sets the distortion
 ------------------------
 
-The transconductor is the larger source. With an ideal conveyor the section keeps 1.12% at tt
-and 1.96% at ff_cold, nearly all of it third harmonic, against 0.81% and 1.57% that the conveyor
-leaves with an ideal transconductor. Most of the second harmonic comes from the rest offset of NO,
-which unbalances the pair. Moving the ideal-conveyor case from its own -1.8 mV to the whole
-section's -4.8 mV raises its second harmonic from 0.13% to 0.61% at tt (0.21% to 1.07% at
-ff_cold), and two thirds of that offset is the conveyor's own (the rest offset of the ideal-gm
-case). The buffer adds at most 0.011%. Added as phasors (the h2_*_deg and h3_*_deg figures), the
-harmonics of the ideal-gm case and of the shifted ideal-conveyor case come within 12% of those of
-the whole section on the extracted core (13% on the schematic), so the shares above can be read
-as independent.
+The figures in this section are from the extracted core unless the schematic is named.
+
+The transconductor is the larger source. With an ideal conveyor the THD at NO is 1.15% at tt and
+2.03% at ff_cold, nearly all of it third harmonic, against 0.84% and 1.61% that the conveyor
+leaves with an ideal transconductor. Most of the transconductor's second harmonic comes
+from the rest offset of NO, which unbalances the pair. Moving the ideal-conveyor case from its
+own -1.7 mV to the whole section's -4.0 mV raises its second harmonic from 0.16% to 0.52% at tt
+(0.25% to 0.90% at ff_cold). The conveyor's own part of that offset, which is the rest offset of
+the ideal-gm case, is -2.6 mV at tt and -2.5 mV at ff_cold, a little under two thirds.
+
+THD at OUT exceeds THD at NO by at most 0.009% in any case on either netlist, and that is all the
+buffer adds. Added as phasors (the h2_*_deg and h3_*_deg figures), the harmonics of the ideal-gm
+case and of the shifted ideal-conveyor case come within 11% of those of the whole section (13% on
+the schematic), so the shares above can be read as independent. The sum falls short of the whole
+section, by at most 5% at tt and by 9 to 12% at ff_cold on either netlist.
 
 Running it
 ----------
@@ -194,5 +197,6 @@ and the same with ``--schematic`` into build/thd_split/schematic_tt. The extract
 the drawn bias mirror, conveyor, transconductor and section capacitor from their extracted
 netlists, and the buffer and test block from their schematics. The small-signal values, f90 of
 each case and the rest offsets are printed in run.log, the harmonics (model/thd_split.py) in
-post.log, under build/thd_split/<netlist>_<corner>/spec/thd_split/<corner>/. A run takes about
-35 seconds on one core.
+post.log, under build/thd_split/<netlist>_<corner>/spec/thd_split/<corner>/. In the run quoted
+here the simulation took about 40 seconds on one core for an extracted netlist and about
+15 seconds for the schematics.

@@ -6,7 +6,7 @@ transconductor_block.sp). `make blocks` runs each of them at the five locked cor
 signoff/priphase.limits.toml and at four crossings that lie inside the specification's ranges of
 process, temperature and supply but that no locked corner covers. Every testbench biases its
 block at 20 uA, and the test block's IMON copy is read at 2 and 50 uA as well. The figures on
-this page are from the schematic, from one run of `make blocks` on the cells of commit 0130f57,
+this page are from the schematic, from one run of `make blocks` on the cells of commit be0e4c6,
 where the drawn blocks' cell files hold devices only and the buffer and the test block keep
 their estimated junction and wire loads. CI does not run the block testbenches, so
 `make blocks` must be run again after a change to cells/.
@@ -58,29 +58,23 @@ benches/buffer_block.sp drives the buffer alone from a 5 kOhm source with 5 pF a
 OUT with 20 kOhm to VCM and 2 pF, and sinks ibias/2 from ibn with an ideal source in place of
 the bias mirror. Gain is OUT over the buffer input from 10 kHz to 20 MHz, and the peak gain is
 taken up to 1 GHz. The overshoot is the worst of the four 10 mV edges (up and down, 5 and
-40 kOhm source), and the THD is that of a 50 mV peak 1 MHz sine. The margin is the least
-V_DS - V_DSAT of the nfets that the testbench prints (xn5a, xnza, xm1a, xm3a and xm2a) at the
-input at VCM -50 mV and +50 mV.
+40 kOhm source), and the THD is that of a 50 mV peak 1 MHz sine. The margin is the testbench's
+margin_min, the least V_DS - V_DSAT over the bias diode xpd, the pfets xp1a, xp3 and xpza and the
+nfets xn4, xn5a, xnza, xm1a, xm3a and xm2a, with the input at VCM -50 mV and at VCM +50 mV.
 
-| Corner | OUT at rest (V) | buffer current (uA) | least gain (dB) | most gain (dB) | peak gain (dB) | input capacitance (fF) | overshoot (%) | THD (%) | least nfet margin (mV) |
+| Corner | OUT at rest (V) | buffer current (uA) | least gain (dB) | most gain (dB) | peak gain (dB) | input capacitance (fF) | overshoot (%) | THD (%) | least margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.380 | 116 | -0.13 | 0.19 | 0.31 | 16.4 | 9.2 | 0.006 | 247 (xm2a, -50 mV) |
-| ss_cold | 0.231 | 107 | -0.12 | 0.15 | 0.24 | 15.7 | 8.2 | 0.010 | 115 (xm2a, -50 mV) |
-| ss_hot | 0.311 | 113 | -0.13 | 0.13 | 0.17 | 16.0 | 7.8 | 0.007 | 155 (xm2a, -50 mV) |
-| ff_cold | 0.451 | 118 | -0.13 | 0.19 | 0.42 | 16.9 | 10.0 | 0.007 | 338 (xm2a, -50 mV) |
-| ff_hot | 0.531 | 123 | -0.16 | 0.20 | 0.31 | 17.9 | 9.1 | 0.025 | 316 (xm1a, +50 mV) |
-| ss_cold_high_supply | 0.405 | 115 | -0.12 | 0.16 | 0.30 | 15.7 | 9.0 | 0.005 | 290 (xm2a, -50 mV) |
-| ff_hot_low_supply | 0.357 | 117 | -0.14 | 0.21 | 0.31 | 17.3 | 8.8 | 0.010 | 205 (xm2a, -50 mV) |
-| ss_cold_low_passives | 0.231 | 107 | -0.12 | 0.21 | 0.41 | 15.7 | 10.0 | 0.008 | 115 (xm2a, -50 mV) |
-| ff_cold_high_passives | 0.451 | 118 | -0.13 | 0.15 | 0.27 | 16.9 | 8.3 | 0.007 | 338 (xm2a, -50 mV) |
+| tt | 0.380 | 116 | -0.13 | 0.19 | 0.31 | 16.4 | 9.2 | 0.006 | 247 (-50 mV) |
+| ss_cold | 0.231 | 107 | -0.12 | 0.15 | 0.24 | 15.7 | 8.2 | 0.010 | 115 (-50 mV) |
+| ss_hot | 0.311 | 113 | -0.13 | 0.13 | 0.17 | 16.0 | 7.8 | 0.007 | 155 (-50 mV) |
+| ff_cold | 0.451 | 118 | -0.13 | 0.19 | 0.42 | 16.9 | 10.0 | 0.007 | 338 (-50 mV) |
+| ff_hot | 0.531 | 123 | -0.16 | 0.20 | 0.31 | 17.9 | 9.1 | 0.025 | 214 (-50 and +50 mV) |
+| ss_cold_high_supply | 0.405 | 115 | -0.12 | 0.16 | 0.30 | 15.7 | 9.0 | 0.005 | 290 (-50 mV) |
+| ff_hot_low_supply | 0.357 | 117 | -0.14 | 0.21 | 0.31 | 17.3 | 8.8 | 0.010 | 205 (-50 mV) |
+| ss_cold_low_passives | 0.231 | 107 | -0.12 | 0.21 | 0.41 | 15.7 | 10.0 | 0.008 | 115 (-50 mV) |
+| ff_cold_high_passives | 0.451 | 118 | -0.13 | 0.15 | 0.27 | 16.9 | 8.3 | 0.007 | 338 (-50 mV) |
 
 Gain and input capacitance are the same with the 40 kOhm source at every corner.
-
-The headroom of the pfets and of xn4 is not read at any corner. The testbench still names the
-bias diode xpd1, which cells/buffer.spice calls xpd. ngspice rejects every line that uses it,
-among them the print of the pfet and xn4 figures, and margin_min is never formed. `make blocks`
-reports this as an ngspice error at all nine corners. The nfet margins in the table are worked
-out from the V_DS and V_DSAT that the testbench does print.
 
 ## Test block
 
@@ -114,15 +108,15 @@ y = VCM, and the margin is the least V_DS - V_DSAT of xmf from VCM -50 mV to VCM
 
 | Corner | 1/Rx (uS) | z current gain | z at rest (uA) | z and mirror sink at rest (uA) | least xmf margin (mV) |
 |---|---|---|---|---|---|
-| tt | 176 | -0.943 | 19.4 | -0.60 | 675 |
-| ss_cold | 192 | -0.952 | 18.7 | -1.33 | 962 |
-| ss_hot | 148 | -0.963 | 19.5 | -0.44 | 688 |
-| ff_cold | 212 | -0.920 | 19.3 | -0.73 | 659 |
-| ff_hot | 161 | -0.930 | 20.1 | 0.12 | 384 |
-| ss_cold_high_supply | 207 | -0.931 | 19.1 | -0.92 | 779 |
-| ff_hot_low_supply | 153 | -0.951 | 19.8 | -0.22 | 566 |
-| ss_cold_low_passives | 192 | -0.952 | 18.7 | -1.33 | 962 |
-| ff_cold_high_passives | 212 | -0.920 | 19.3 | -0.73 | 659 |
+| tt | 174 | -0.963 | 19.5 | -0.47 | 651 |
+| ss_cold | 194 | -0.969 | 18.9 | -1.08 | 931 |
+| ss_hot | 147 | -0.975 | 19.6 | -0.35 | 665 |
+| ff_cold | 209 | -0.950 | 19.4 | -0.57 | 633 |
+| ff_hot | 157 | -0.955 | 20.1 | 0.13 | 366 |
+| ss_cold_high_supply | 205 | -0.956 | 19.3 | -0.72 | 749 |
+| ff_hot_low_supply | 151 | -0.968 | 19.8 | -0.15 | 548 |
+| ss_cold_low_passives | 194 | -0.969 | 18.9 | -1.08 | 931 |
+| ff_cold_high_passives | 209 | -0.950 | 19.4 | -0.57 | 633 |
 
 ## Transconductor
 
@@ -136,34 +130,37 @@ transconductance and its pole by gm, and the allpass needs their ratio at one.
 
 | Corner | gm (uS) | output at rest (uA) | conveyor z transconductance (uS) | gm Rx | gm over z transconductance |
 |---|---|---|---|---|---|
-| tt | 166 | -0.30 | 166 | 0.941 | 1.000 |
-| ss_cold | 185 | -0.92 | 182 | 0.965 | 1.015 |
-| ss_hot | 143 | -0.20 | 142 | 0.971 | 1.010 |
-| ff_cold | 193 | -0.38 | 195 | 0.910 | 0.991 |
-| ff_hot | 148 | 0.19 | 150 | 0.919 | 0.989 |
-| ss_cold_high_supply | 190 | -0.44 | 192 | 0.918 | 0.987 |
-| ff_hot_low_supply | 146 | -0.14 | 145 | 0.955 | 1.006 |
-| ss_cold_low_passives | 185 | -0.92 | 182 | 0.965 | 1.015 |
-| ff_cold_high_passives | 193 | -0.38 | 195 | 0.910 | 0.991 |
+| tt | 167 | -0.27 | 168 | 0.960 | 0.998 |
+| ss_cold | 188 | -0.78 | 188 | 0.972 | 1.004 |
+| ss_hot | 144 | -0.20 | 143 | 0.980 | 1.006 |
+| ff_cold | 196 | -0.34 | 198 | 0.940 | 0.991 |
+| ff_hot | 148 | 0.10 | 150 | 0.947 | 0.993 |
+| ss_cold_high_supply | 193 | -0.38 | 196 | 0.941 | 0.986 |
+| ff_hot_low_supply | 146 | -0.16 | 146 | 0.970 | 1.003 |
+| ss_cold_low_passives | 188 | -0.78 | 188 | 0.972 | 1.004 |
+| ff_cold_high_passives | 196 | -0.34 | 198 | 0.940 | 0.991 |
 
 ## Blocks at the crossings
 
 No block stops working at a crossing, and every margin that the testbenches print stays positive
-at all nine corners. No figure in the table below is worse at a supply crossing
-(ss_cold_high_supply or ff_hot_low_supply) than at the worst locked corner.
+at all nine corners. The least is the buffer's 115 mV at ss_cold and ss_cold_low_passives. At the
+supply crossings (ss_cold_high_supply and ff_hot_low_supply) no figure in the table below is
+worse than at the worst locked corner, with one exception. The transconductor's gm over the z
+transconductance is 0.986 at ss_cold_high_supply, 1.4% from one, against 0.991 at ff_cold, the
+locked corner furthest from one. This check therefore fails at ss_cold_high_supply.
 
 | Block | Figure | Worst locked corner | Worst of the two supply crossings |
 |---|---|---|---|
 | buffer | peak gain | 0.42 dB at ff_cold | 0.31 dB at ff_hot_low_supply |
 | buffer | overshoot | 10.0% at ff_cold | 9.0% at ss_cold_high_supply |
 | buffer | THD | 0.025% at ff_hot | 0.010% at ff_hot_low_supply |
-| buffer | least nfet margin | 115 mV at ss_cold | 205 mV at ff_hot_low_supply |
+| buffer | least margin | 115 mV at ss_cold | 205 mV at ff_hot_low_supply |
 | test block | series gate | 34.7 Ohm at ss_hot | 27.6 Ohm at ff_hot_low_supply |
 | test block | shunt gate | 275 Ohm at ss_cold | 185 Ohm at ff_hot_low_supply |
 | test block | IMON error | 1.08% at ss_cold | 0.92% at ff_hot_low_supply |
-| conveyor | least xmf margin | 384 mV at ff_hot | 566 mV at ff_hot_low_supply |
-| conveyor | z and sink at rest | -1.33 uA at ss_cold | -0.92 uA at ss_cold_high_supply |
-| transconductor | gm over the z transconductance | 1.015 at ss_cold | 0.987 at ss_cold_high_supply |
+| conveyor | least xmf margin | 366 mV at ff_hot | 548 mV at ff_hot_low_supply |
+| conveyor | z and sink at rest | -1.08 uA at ss_cold | -0.72 uA at ss_cold_high_supply |
+| transconductor | gm over the z transconductance | 0.991 at ff_cold | 0.986 at ss_cold_high_supply |
 
 The passive crossings leave every DC figure at its value at ss_cold or ff_cold, because only the
 capacitors differ. At ss_cold_low_passives the low compensation capacitor raises the buffer's
@@ -171,9 +168,6 @@ peak gain from 0.24 dB (ss_cold) to 0.41 dB and its worst overshoot from 8.2% to
 10.0%, against 0.42 dB and 10.0% at ff_cold. At ff_cold_high_passives the buffer
 overshoots less than at ff_cold (8.3% against 10.0%).
 
-The buffer's pfet and xn4 margins are missing at every corner (see the buffer section), not only
-at the crossings.
-
-In the conveyor the x port conducts 4 to 9% more than z returns (z current gain
--0.963 to -0.920), so gm Rx is 0.91 to 0.97 while gm stays within 1.5% of the
+In the conveyor the x port conducts 3 to 5% more than z returns (z current gain
+-0.975 to -0.950), so gm Rx is 0.94 to 0.98 while gm stays within 1.5% of the
 z transconductance at every corner.
