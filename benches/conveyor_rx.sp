@@ -13,7 +13,7 @@ ifold vdd fold {ibias}
 * cascode gate lines, one pfet diode each on a quarter of ibias as in the bias mirror
 xpcd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
 ipcd vpc 0 {ibias/4}
-xpsd vps vps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1
+xpsd vps vps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 ipsd vps 0 {ibias/4}
 
 * y from mid-supply through 100 Ohm, stepped by the offset source

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 itail tail 0 {ibias}
 ivps vps 0 {ibias/4}
-xpsd vps vps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+xpsd vps vps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * inn and out held at mid-supply, inp about it
 vin inp mid dc 0

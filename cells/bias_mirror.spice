@@ -3,15 +3,15 @@
 * cascodes everywhere are 8/0.5: short, because they only need a v_dsat under 0.15 V at 12.5 uA
 
 * input leg, stacked diodes; the pin is the cascode gate line, so cascoded copies see exactly the diode v_ds
-* lvt cascode keeps the pin below 1.4 V at ss_cold and 50 uA
+* lvt cascode at w/l 32 keeps the pin low enough for the copies' cascodes to stay saturated at ss_cold and 50 uA
 * units are nfet 16/2 and pfet 96/6 at ibias/4, w/l 8 and 16 for a v_dsat near 0.1 V at 12.5 uA
 * the nfet is 2 um long so that copies anywhere from 0.2 to 1.2 V of v_ds agree within a few percent
 * the pfet is 6 um long because its output conductance carried vdd ripple into the conveyor at 2 uA,
 * and its area keeps the fold source and the feeds within the mismatch that the flat rows allow
-xci1 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xci2 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xci3 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xci4 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xci1 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xci2 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xci3 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xci4 ibias ibias vnb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xni1 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xni2 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xni3 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -21,8 +21,10 @@ xni4 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 p
 xpcd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnpc vpc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* cascode gate of the pfet_01v8 mirrors, a diode of a sixteenth of their cascodes' w/l on one nmos unit
-xpsd vps vps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+* cascode gate of the pfet_01v8 mirrors, an lvt diode like their lvt cascodes, on one nmos unit
+* w/l 1 is the middle of a narrow window: at 0.42 vps sat on its sink at ss_cold and 50 uA,
+* at 1.4 the mirrors came within 6 mV of triode at ss_cold and 2 uA
+xpsd vps vps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnps vps vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pmos line, one unit fed by one nmos unit, low-voltage diode so that its v_sd matches the copies near vdd

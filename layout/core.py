@@ -337,13 +337,13 @@ PMOS_LENGTH = 6.0
 PMOS_FINGERS = 4
 
 # lvt cascodes on ibias, 8/0.5 fingers
-CASCODES = [["vnb", "ibias", "vnb", "ibias", "vnb"], ["sinkc", "sink", "sinkc", "sink", "sinkc"],
+CASCODES = [["vnb"] + ["ibias", "vnb"] * 4, ["sinkc", "sink", "sinkc", "sink", "sinkc"],
             ["nb", "ibuf", "nb"], ["nfd", "vpb"]]
 CASCODE_LENGTH = 0.5
 
-# single pmos after the units (width, length, source, drain, gate), all lvt but the last
+# single lvt pmos after the units (width, length, source, drain, gate)
 SINGLES = [(8.0, 0.5, "pd", "vpb", "vpc"), (2.0, 2.0, "vdd", "vpc", "vpc"),
-           (0.42, 1.0, "vdd", "vps", "vps")]
+           (1.0, 1.0, "vdd", "vps", "vps")]
 
 # channel tracks from the nmos side up, the nets that both rows reach in the middle
 # Straps of the single pmos to vpc and vps would short to the cascode strap to vpb at the
@@ -381,11 +381,9 @@ def bias_mirror(layout):
     # pmos units and singles
     nets, gates = units(PMOS_ORDER, "vdd", "vpb", "vdd", PMOS_FINGERS)
     lvt = [pmos.island(0, PMOS_WIDTH, PMOS_LENGTH, nets, gates)]
-    for index, (width, length, source, drain, gate) in enumerate(SINGLES):
-        gap = ISLAND_GAP if index < len(SINGLES) - 1 else 1.5 * ISLAND_GAP
-        lvt.append(pmos.island(lvt[-1][2] + gap, width, length, [source, drain], [gate]))
-    diode = lvt.pop()
-    pmos_right = diode[2]
+    for width, length, source, drain, gate in SINGLES:
+        lvt.append(pmos.island(lvt[-1][2] + ISLAND_GAP, width, length, [source, drain], [gate]))
+    pmos_right = lvt[-1][2]
 
     # nmos units and cascodes under the pmos units, the wider gap clearing the lvt implant
     nets, gates = units(NMOS_ORDER, "vss", "vnb", "vss", NMOS_FINGERS)
@@ -404,7 +402,7 @@ def bias_mirror(layout):
     # implants, taps and well
     cover(cell, NSDM, [unit_row] + cascodes, IMPLANT_MARGIN)
     cover(cell, LVTN, cascodes, LVTN_MARGIN)
-    cover(cell, PSDM, lvt + [diode], IMPLANT_MARGIN)
+    cover(cell, PSDM, lvt, IMPLANT_MARGIN)
     cover(cell, LVTN, lvt, LVTN_MARGIN)
     tap_strip(cell, nmos_left, nmos_right, vss_tap, PSDM)
     tap_metal(cell, nmos_left, nmos_right, vss_tap)
@@ -486,7 +484,7 @@ SUBSTRATE = [(4.0, 1.0, ["dd", "vss", "x"], ["dd", "dd"]),
              (2.0, 2.0, ["vss", "vss"], ["q"])]
 SUBSTRATE_WIDTH = 4.0
 
-# sensing diode and its copies as 2.825/0.7 fingers in common centroid, other pfets 2/0.5
+# sensing diode and its copies as 2.825/0.7 fingers in common centroid, lvt pfets 2/0.5
 MIRROR_ORDER = ["nd", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "nd"]
 MIRROR_WIDTH = 2.825
 MIRROR_LENGTH = 0.7
@@ -570,14 +568,15 @@ def conveyor(layout):
     length = span(MIRROR_LENGTH, len(gates)) + sum(
         span(PFET_LENGTH, count) for count in fingers) + 3.5 * ISLAND_GAP
     pfet_left = snap(bar - PFET_BAR_GAP - length)
-    regular = [pfet.island(pfet_left, MIRROR_WIDTH, MIRROR_LENGTH, nets, gates)]
+    mirror = pfet.island(pfet_left, MIRROR_WIDTH, MIRROR_LENGTH, nets, gates)
+    lvt = []
+    x = mirror[2] + 1.5 * ISLAND_GAP
     for nets in SENSE_CASCODES:
-        regular.append(pfet.island(regular[-1][2] + ISLAND_GAP, PFET_WIDTH, PFET_LENGTH, nets,
-                                   ["vps"] * (len(nets) - 1)))
-    fold = pfet.island(regular[-1][2] + 1.5 * ISLAND_GAP, PFET_WIDTH, PFET_LENGTH, FOLD,
-                       ["vpc"] * (len(FOLD) - 1))
-    cover(cell, PSDM, regular + [fold], IMPLANT_MARGIN)
-    cover(cell, LVTN, [fold], LVTN_MARGIN)
+        lvt.append(pfet.island(x, PFET_WIDTH, PFET_LENGTH, nets, ["vps"] * (len(nets) - 1)))
+        x = lvt[-1][2] + ISLAND_GAP
+    lvt.append(pfet.island(x, PFET_WIDTH, PFET_LENGTH, FOLD, ["vpc"] * (len(FOLD) - 1)))
+    cover(cell, PSDM, [mirror] + lvt, IMPLANT_MARGIN)
+    cover(cell, LVTN, lvt, LVTN_MARGIN)
     tap_left = pfet_left - TIE_CLEARANCE
     tap_strip(cell, tap_left, bar + RING_WIDTH, vdd_tap, NSDM)
     tap_metal(cell, tap_left, bar + RING_WIDTH, vdd_tap)
@@ -678,6 +677,8 @@ def transconductor(layout):
     cover(cell, NSDM, pair, IMPLANT_MARGIN)
     cover(cell, LVTN, pair, LVTN_MARGIN)
     cover(cell, PSDM, load, IMPLANT_MARGIN)
+    for cascode in (load[0], load[-1]):
+        cover(cell, LVTN, [cascode], LVTN_MARGIN)
     nmos_left, nmos_right = pair[0][0], pair[-1][2]
     pmos_left, pmos_right = load[0][0], load[-1][2]
     tap_strip(cell, nmos_left, nmos_right, tail_tap, PSDM)
