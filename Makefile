@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # klayout.db lives in the EDA tools' Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: setup sim test pytest signoff pending layout layout-png blocks thd-split mismatch plots datasheet clean
+.PHONY: setup sim test pytest signoff pending layout layout-png schematic-run blocks thd-split mismatch plots datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -32,6 +32,11 @@ layout:
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/picture.py doc/layout_core.png build/gds/conveyor.gds build/gds/transconductor.gds build/gds/bias_mirror.gds build/gds/section_cap.gds
+
+# the section with the drawn blocks from their cell files and estimated loads, in a copy
+schematic-run: layout
+	$(PYTHON) -m model.schematic_copy build/schematic
+	cd build/schematic && signoff run signoff/priphase.toml
 
 # block testbenches, every corner and crossing, plain ngspice
 blocks:
