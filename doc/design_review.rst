@@ -157,16 +157,17 @@ ss_cold, ss_hot, ff_cold and ff_hot.
      - pfet_01v8 sensing mirrors on a cascode line of their own, a cascoded summing-node sink,
        96/6 pmos bias units, gm units of twice the area. Rows rest_offset and
        rest_offset_hot_fast_low_supply, from a transient after a supply ramp.
-     - rest bench: -9.7 mV at ss_cold and 20 uA, +8.2 mV at ff_hot and 2 uA, 2.8 mV at ff_hot
-       carried to 1.62 V (met). The schematic with its estimated loads reads -10.1 mV.
+     - rest bench: -9.8 mV at ss_cold and 20 uA, +8.3 mV at ff_hot and 2 uA, 2.8 mV at ff_hot
+       carried to 1.62 V (met). The schematic with its estimated loads (``make schematic-run``)
+       reads -10.2 mV at ss_cold and 50 uA.
    * - C3
      - THD 1.7 to 4.2% at the first four corners and 11.2% at ff_hot.
      - serious
      - Balance and headroom first (C1, C2). A transconductor with the x port's own class-AB law
        was built and run, and set aside (THD attempt 4 of the design failures). The split of
        the distortion between the blocks is recorded in doc/.
-     - Row thd: 0.97% at ss_hot to 3.46% at ff_cold (thd bench). Listed after five attempts.
-       Row thd_hot_fast_low_supply: 1.28% (met).
+     - Row thd: 0.96% at ss_hot to 3.45% at ff_cold (thd bench). Listed after five attempts.
+       Row thd_hot_fast_low_supply: 1.27% (met).
    * - C4
      - The level shift of THD attempt 2 was set aside for 0.2 dB of supply rejection.
      - serious
@@ -178,7 +179,7 @@ ss_cold, ss_hot, ff_cold and ff_hot.
      - serious
      - Row psrr locked at 2, 20 and 50 uA. The buffer's level shift no longer has its drain on
        VDD.
-     - Row psrr: 26.7 dB at ss_cold and 27.7 dB at ss_hot, at 50 uA (listed); 44.1 dB at
+     - Row psrr: 26.7 dB at ss_cold and 27.9 dB at ss_hot, at 50 uA (listed); 43.7 dB at
        20 uA.
    * - C6
      - The buffer takes about 60% of the current.
@@ -191,8 +192,8 @@ ss_cold, ss_hot, ff_cold and ff_hot.
      - The threshold-mismatch budget in doc/ ranks the devices: the x port's translinear loop,
        the sinking half's mirror and the transconductor's load. Those three groups now have
        twice their first area.
-     - flat_min_mismatch -0.87 dB and flat_max_mismatch +0.83 dB on the extracted core (met).
-       dc_gain_sigma 0.038 (stretch, listed).
+     - flat_min_mismatch -0.70 dB and flat_max_mismatch +0.79 dB on the extracted core (met).
+       dc_gain_sigma 0.027 (stretch, listed), where the threshold budget expects 0.031.
    * - C8
      - A fault planted in the conveyor's schematic no longer reaches a drawn conveyor.
      - serious
@@ -210,18 +211,18 @@ ss_cold, ss_hot, ff_cold and ff_hot.
      - Drawn cells hold ideal wire and well estimates, which LVS rejects.
      - serious
      - The four drawn cells hold devices only. section_cap's VSS port is a substrate tap ring.
-       The schematic figures of the README come from commit 3a31b59, where the estimates were
-       still in.
+       The schematic figures of the README come from ``make schematic-run``, which puts the
+       estimates back into a copy of the cell files.
      - Configurations conveyor, transconductor, bias_mirror and section_cap: DRC, LVS and one
        row each, all passed.
    * - C11
      - Headroom at ss_cold is spent (-78 mV at 50 uA).
      - serious
      - Row headroom at ss_cold and ff_hot, 2, 10 and 50 uA, over every device that carries
-       current but the test-mode switches.
-     - headroom bench: 60 mV at ss_cold and 10 uA; -0.3 mV at ss_cold and 2 uA (the
-       transconductor's load copy); -58 mV at ss_cold and 50 uA (the nmos under the vps diode);
-       -73 to -304 mV at ff_hot (the low-voltage cascode of the pmos reference). Listed.
+       current but the test-mode switches. The cascodes on vps and their diode are lvt and the
+       input leg's cascodes twice as wide (four attempts in the design failures).
+     - headroom bench: 30.5, 59.5 and -7.8 mV at ss_cold (2, 10 and 50 uA, the last on the u
+       feed); -73 to -304 mV at ff_hot (the low-voltage cascode of the pmos reference). Listed.
    * - C12
      - The offset and THD at fast process, 105 C and 1.62 V fall on no corner.
      - minor

@@ -241,6 +241,44 @@ harmonic, and most of the second harmonic on the summing node's rest offset. THD
 with 3.46% at ff_cold, 3.12% at ss_cold, 1.81% at tt, 1.26% at ff_hot and 0.97% at ss_hot (thd
 bench, extracted core).
 
+Saturation margin in the bias lines
+-----------------------------------
+
+The headroom row (at least 50 mV of V_DS - V_DSAT on every device that carries current, input
+at VCM and +-50 mV, ss_cold and ff_hot, 2, 10 and 50 uA) read -0.3, 60 and -58 mV at ss_cold and
+-73, -130 and -304 mV at ff_hot (headroom bench, extracted core). Three groups of devices set
+it: the mirrors on the vps line at ss_cold (their diode's sink in triode at 50 uA, the
+transconductor's load copy at 2 uA), the lvt cascodes gated by the IBIAS pin at ss_cold and
+50 uA, and the low-voltage cascode xpdc of the pmos reference at ff_hot. Four attempts were
+made, each run with the headroom bench on the schematic at the six points, and the rest bench
+where the pmos line moved.
+
+1. The vps diode alone, pfet_01v8 at 1/1 and 2/1 instead of 0.42/1. At 1/1 ss_cold and 50 uA
+   rose from -58 to -19 mV, but ss_cold and 2 uA fell from -13 to -38 mV and the sensing
+   mirror at ff_hot and 2 uA to -17 mV. At 2/1 every point was worse. The diode follows a log
+   law at 2 uA and a square-root law at 50 uA, and the pfet_01v8 cascodes need 1.4 V of V_SG at
+   ss_cold and 50 uA, so no width serves both ends. Not taken.
+2. The vpc diode xpcd at 4/2, 6/2, 8/2, 10/2 and 12/2 instead of 2/2, with xpdc and the fold
+   cascode xpc at twice their width. At 10/2 ff_hot read -19, 21 and 27 mV (2, 10 and 50 uA),
+   but the rest offset at ss_cold and 50 uA moved from -10.1 to -12.6 mV (rest bench,
+   schematic), over the rest_offset row, because the reference's V_SD fell against that of the
+   uncascoded feeds of u and q. At 4/2, and at 6/2 with the wider cascodes, the offset moved by
+   1.2 mV and ff_hot still read -144 and -59 mV at worst. At ff_hot and 2 uA the reference's own V_SG is 0.19 V, which cannot hold
+   its V_DSAT (0.067 V) and the cascode's (0.073 V) with 50 mV on each. Not taken.
+3. The cascodes on vps (xpnc, xpn3c, xp1c, xp2c) and their diode in pfet_01v8_lvt, the diode at
+   1/1, and the input leg's lvt cascodes at 16/0.5 instead of 8/0.5 so that the IBIAS pin sits
+   lower. On the schematic ss_cold read 16, 48 and -0.1 mV and the rest offset, supply
+   rejection, flat gain and THD moved by less than 0.1 mV, 0.1 dB, 0.03 dB and 0.04%. Taken.
+   The extracted core reads 30.5, 59.5 and -7.8 mV at ss_cold, the last on the u feed xpu.
+4. The pmos reference as a plain diode, without xpdc. Every ff_hot point rose to 31 mV or more
+   and ss_cold stayed at 1.3 mV, but the rest offset at ss_cold read -12.9 mV (schematic), for
+   the same reason as in attempt 2. Not taken.
+
+The row is listed with -73, -130 and -304 mV at ff_hot, all on xpdc. At that corner xpdc sits
+in triode and the reference acts as a plain diode, which attempt 4 shows to cost the rest
+offset at ss_cold. Freeing the reference would need the feeds of u and q at the reference's
+drain voltage, which q's level at ss_cold and 50 uA does not allow today.
+
 Headroom bench on the extracted core
 ------------------------------------
 
@@ -263,6 +301,11 @@ same W/L), and the extracted core reads -0.87 dB at worst, with dc_gain_sigma at
 flat gain at 20 MHz rose from 0.62 dB to 0.88 dB at ff_hot (ac bench), because the larger gates
 slow the x port and the load mirror. A sigma of 0.02 would need about six times the first area,
 which was not tried, because twice the area already took the flat gain to 0.88 dB.
+
+After the cascodes on vps became lvt (saturation margin entry above) the same rows read
+-0.70 dB and 0.027 on the extracted core. The threshold-mismatch budget (``make mismatch``)
+reads 0.0311 both before and after that change, so the fall from 0.038 is the 30 fixed-seed
+samples landing on another device list, not a better design. 0.03 is the figure to expect.
 
 Top plate sheet counted as wiring
 ---------------------------------

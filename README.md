@@ -32,50 +32,55 @@ current) let a tester predict f90 without measuring phase at 4 MHz.
 The extracted figures are from `signoff run signoff/priphase.toml` on this commit. The
 conveyor, transconductor, bias mirror and section_cap are drawn by layout/core.py and simulated
 from Magic's extraction (capacitance only); the buffer and the test block are simulated from
-their schematics with estimated junction and wire loads. The schematic figures are from the same
-command on commit 3a31b59, the same devices with the drawn blocks' estimated loads in their cell
-files and no layout used. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 105 C).
+their schematics with estimated junction and wire loads. The schematic figures are from
+`make schematic-run` on this commit, which runs the same command in a copy where the drawn
+blocks come from their cell files with the wire and well loads estimated before the core was
+drawn (model/schematic_copy.py). Each figure is the worst over the corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
+105 C).
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
 | flat_max, gain 10 kHz to 20 MHz, 20 uA | at most 1.0 dB | 0.82 dB | 0.88 dB | ff_hot | met |
-| flat_min, gain 10 kHz to 20 MHz, 20 uA | at least -1.0 dB | -0.28 dB | -0.43 dB | ss_cold | met |
-| tune_low, f90 at 2 uA | at most 1.5 MHz | 0.94 MHz | 0.91 MHz | ff_cold | met |
+| flat_min, gain 10 kHz to 20 MHz, 20 uA | at least -1.0 dB | -0.30 dB | -0.44 dB | ss_cold | met |
+| tune_low, f90 at 2 uA | at most 1.5 MHz | 0.93 MHz | 0.91 MHz | ff_cold | met |
 | tune_high, f90 at 50 uA | at least 6 MHz | 6.72 MHz | 6.53 MHz | ss_hot | met |
-| psrr, 50 mV at 1 MHz on VDD, 2, 20, 50 uA | at least 34 dB | 27.5 dB | 26.7 dB | ss_cold, 50 uA | missed at 50 uA (34.3 dB at 2 uA, 44.1 dB at 20 uA) |
-| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 3.74% | 3.46% | ff_cold | missed (1.81% at tt) |
+| psrr, 50 mV at 1 MHz on VDD, 2, 20, 50 uA | at least 34 dB | 27.5 dB | 26.7 dB | ss_cold, 50 uA | missed at 50 uA (34.3 dB at 2 uA, 43.7 dB at 20 uA) |
+| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 3.73% | 3.45% | ff_cold | missed (1.81% at tt) |
 | noise, 10 kHz to 20 MHz, 20 uA (.noise estimate) | at most 300 uVrms | 195 uVrms | 194 uVrms | ff_hot | met |
-| power, 20 uA | at most 0.55 mW | 0.439 mW | 0.437 mW | tt | met |
+| power, 20 uA | at most 0.55 mW | 0.438 mW | 0.437 mW | tt | met |
 | function_typical, phase at f90, 20 uA | 87 to 93 deg | 90.0 deg | 90.0 deg | tt | met |
 | function, phase at f90, 20 uA | 87 to 93 deg | 89.9 deg | 89.9 deg | ss_cold | met |
-| stability, overshoot at 2, 20, 50 uA | at most 20% | 13.5% | 13.6% | ff_cold | met |
+| stability, overshoot at 2, 20, 50 uA | at most 20% | 13.6% | 13.6% | ff_cold | met |
 | model_fp, model_phase | 8%, 3 deg | | | | model not built |
-| flat_max_mismatch, 30 samples, 20 uA | at most 1.0 dB | 0.76 dB | 0.83 dB | tt | met |
-| flat_min_mismatch, 30 samples, 20 uA | at least -1.0 dB | -0.75 dB | -0.87 dB | tt | met |
-| dc_gain_sigma (stretch), 30 samples | at most 0.02 | 0.034 | 0.038 | tt | missed |
-| spur (stretch), 25 MHz square on VDD | at most -50 dBc | -36.5 dBc | -36.3 dBc | ss_cold | missed |
+| flat_max_mismatch, 30 samples, 20 uA | at most 1.0 dB | 0.77 dB | 0.79 dB | tt | met |
+| flat_min_mismatch, 30 samples, 20 uA | at least -1.0 dB | -0.55 dB | -0.70 dB | tt | met |
+| dc_gain_sigma (stretch), 30 samples | at most 0.02 | 0.029 | 0.027 | tt | missed (the threshold budget expects 0.031) |
+| spur (stretch), 25 MHz square on VDD | at most -50 dBc | -37.8 dBc | -37.6 dBc | ss_cold | missed |
 
 The project adds rows of its own:
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
 | psrr_vcm, 50 mV on VDD and 0.2 mV on VCM in phase | at least 34 dB | 26.1 dB | 25.4 dB | ss_cold, 50 uA | missed |
-| rest_offset, NO against VCM after a supply ramp, 2, 20, 50 uA | within 10 mV | -10.1 mV | -9.7 mV | ss_cold, 20 uA | met on the extracted core |
-| rest_offset_hot_fast_low_supply, ff_hot at 1.62 V | within 10 mV | -2.3 mV | 2.8 mV | 2 uA | met |
-| thd_hot_fast_low_supply, ff_hot at 1.62 V | at most 1.5% | 1.33% | 1.28% | | met |
-| headroom, least V_DS - V_DSAT of every device but the test switches, +-50 mV | at least 50 mV | -304 mV | -304 mV | ff_hot, 50 uA | missed |
+| rest_offset, NO against VCM after a supply ramp, 2, 20, 50 uA | within 10 mV | -10.2 mV | -9.8 mV | ss_cold, 20 uA | met on the extracted core |
+| rest_offset_hot_fast_low_supply, ff_hot at 1.62 V | within 10 mV | -2.4 mV | 2.8 mV | 2 uA | met |
+| thd_hot_fast_low_supply, ff_hot at 1.62 V | at most 1.5% | 1.32% | 1.27% | | met |
+| headroom, least V_DS - V_DSAT of every device but the test switches, +-50 mV | at least 50 mV | -305 mV | -305 mV | ff_hot, 50 uA | missed (-7.8 mV at ss_cold) |
 | buffer_hot_fast, buffer follower margin at ff, 105 C, 1.98 V, 2 uA | at least 50 mV | 60 mV | 60 mV | | met |
 | transconductor_sign, fall of the output current per volt | at least 1 uS | 142 uS | 142 uS | ss_hot | met |
+
+The schematic run misses rest_offset by 0.17 mV (-10.17 mV at ss_cold and 50 uA), so its
+verdict is SIGNOFF FAIL; the extracted core meets the row.
 
 Each drawn block has its own configuration of kind analog, with DRC in KLayout and Magic, LVS
 and one row on the block alone, and each passes:
 
 | Configuration | Row | Extracted, over the five corners | Area |
 |---|---|---|---|
-| signoff/conveyor.toml | x-port resistance, 4 to 8 kOhm | 4.91 to 6.83 kOhm | 2040 um2 |
+| signoff/conveyor.toml | x-port resistance, 4 to 8 kOhm | 4.90 to 6.78 kOhm | 2040 um2 |
 | signoff/transconductor.toml | transconductance, 125 to 230 uS | 147 to 200 uS | 820 um2 |
-| signoff/bias_mirror.toml | fold source against IBIAS, 0.95 to 1.05 | 1.016 to 1.027 | 10969 um2 |
+| signoff/bias_mirror.toml | fold source against IBIAS, 0.95 to 1.05 | 1.012 to 1.024 | 10945 um2 |
 | signoff/section_cap.toml | capacitance, 4.3 to 5.8 pF | 4.47 to 5.67 pF | 2947 um2 |
 
 Everything not met or not built yet is listed, with its reason, in signoff/pending, which CI
@@ -96,8 +101,8 @@ failing item is on the pending list.
 
 `make test` draws the core first (`make layout` writes build/gds/). `bash .ci/run` does the
 second line on a fresh machine and prints signoff/pending. Longer runs are make targets outside
-CI: `make blocks` (block testbenches at every corner and crossing), `make plots` and
-`make layout-png`.
+CI: `make blocks` (block testbenches at every corner and crossing), `make schematic-run`,
+`make thd-split`, `make mismatch`, `make plots` and `make layout-png`.
 
 ## Layout of the project
 
