@@ -270,6 +270,9 @@ where the pmos line moved.
    lower. On the schematic ss_cold read 16, 48 and -0.1 mV and the rest offset, supply
    rejection, flat gain and THD moved by less than 0.1 mV, 0.1 dB, 0.03 dB and 0.04%. Taken.
    The extracted core reads 30.5, 59.5 and -7.8 mV at ss_cold, the last on the u feed xpu.
+   With the IBIAS pin lower, every copy cascoded from it runs at a smaller V_DS than its
+   diode, and the IMON copy now reads 1.3 to 1.4% under IBIAS at every corner against 0.9 to
+   1.1% before (test block testbench, ``make blocks``).
 4. The pmos reference as a plain diode, without xpdc. Every ff_hot point rose to 31 mV or more
    and ss_cold stayed at 1.3 mV, but the rest offset at ss_cold read -12.9 mV (schematic), for
    the same reason as in attempt 2. Not taken.

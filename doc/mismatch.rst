@@ -3,15 +3,18 @@ Mismatch budget of the DC gain
 
 The DC gain of the section is the ratio of the conveyor's x-port conductance 1/Rx to the
 transconductor's gm, so its spread comes from how well the devices that set those two
-currents and their densities match. The section is untrimmed. Under the kit's
-fixed-seed mismatch the test-mode gain of the dcgain bench has a sigma over mean of 0.045 on the
-schematic, against a stretch goal of 0.02. This section records which devices set that figure.
+currents and their densities match. The section is untrimmed. Under the kit's fixed-seed
+mismatch the test-mode gain of the dcgain bench (dc_gain_sigma, 30 samples at tt and 20 uA) has
+a sigma over mean of 0.027 on the extracted core in ``signoff run signoff/priphase.toml`` and
+0.029 on the schematic with estimated loads in ``make schematic-run``, against a stretch goal of
+0.02. This section records which devices set that figure.
 
-Every figure below, but those of the last section, is from the schematic (cells/ of commit
-0130f57, the first sizes) at tt, 27 C, 1.8 V and
-20 uA, made by ``python3 -m model.mismatch``, which writes build/mismatch/budget.md. The
-extracted netlists renumber their devices, so the budget is run in plain ngspice on the cell
-files.
+The budget figures below, but those of the last section, are from the schematic (cells/ of
+commit cac25d7) at tt, 27 C, 1.8 V and 20 uA, made by ``make mismatch``
+(``python3 -m model.mismatch``), which writes build/mismatch/budget.md. The extracted netlists
+renumber their devices, so the budget is run in plain ngspice on the cell files. On the cells of
+commit be0e4c6 the same command gives the same sum of 0.0311, so the lvt cascodes on vps and the
+wider input cascodes of the bias mirror leave the budget unchanged.
 
 Method
 ------
@@ -84,95 +87,95 @@ units gives the slope of one unit and the contribution of all of them.
      - sigma/mean of G
    * - xconveyor.xmu
      - x-port follower
-     - 5/1
-     - 5
-     - 2.44
-     - -6.49
-     - 0.0163
-   * - xconveyor.xma
-     - translinear level shift, lower diode
-     - 5/1
-     - 5
-     - 2.44
-     - +6.35
-     - 0.0159
+     - 7/1.4
+     - 9.8
+     - 1.74
+     - -6.45
+     - 0.0115
    * - xconveyor.xmb
      - translinear level shift, upper diode
-     - 5/1
-     - 5
-     - 2.44
-     - +6.35
-     - 0.0159
+     - 7/1.4
+     - 9.8
+     - 1.74
+     - +6.34
+     - 0.0113
+   * - xconveyor.xma
+     - translinear level shift, lower diode
+     - 7/1.4
+     - 9.8
+     - 1.74
+     - +6.34
+     - 0.0113
    * - xconveyor.xmn
      - x-port sinking half
-     - 5/1
-     - 5
-     - 2.44
-     - -5.81
-     - 0.0146
+     - 7/1.4
+     - 9.8
+     - 1.74
+     - -5.88
+     - 0.0105
    * - xconveyor.xpn3
      - sinking-half copy into z
-     - 16/0.5
-     - 8
-     - 2.07
-     - +6.46
-     - 0.0137
+     - 22.6/0.7
+     - 15.8
+     - 1.47
+     - +6.61
+     - 0.0100
    * - xconveyor.xpn
      - sinking-half sensing diode
-     - 16/0.5
-     - 8
-     - 2.07
-     - -6.36
-     - 0.0135
+     - 22.6/0.7
+     - 15.8
+     - 1.47
+     - -6.52
+     - 0.0098
    * - xgm.xp2a, xp2b
      - transconductor load, output side
-     - 8/0.5
-     - 4 each
-     - 2.93
-     - -2.89
-     - 0.0123
+     - 11.3/0.7
+     - 7.9 each
+     - 2.08
+     - -2.90
+     - 0.0088
    * - xgm.xp1a, xp1b
      - transconductor load, diode side
-     - 8/0.5
-     - 4 each
-     - 2.93
+     - 11.3/0.7
+     - 7.9 each
+     - 2.08
      - +2.89
-     - 0.0123
+     - 0.0087
    * - xbias.xnf
      - nmos unit that sets the pmos line current
      - 16/2
      - 32
      - 0.60
-     - -12.87
+     - -13.00
      - 0.0079
    * - xbias.xnt1 to xnt4
      - transconductor tail
      - 16/2
      - 32 each
      - 0.60
-     - +3.55
-     - 0.0044
+     - +3.53
+     - 0.0043
    * - xbias.xpu
      - feed of the translinear level shift
      - 96/6
      - 576
      - 0.45
-     - +9.30
+     - +9.24
      - 0.0043
    * - xbias.xpd
      - pmos line diode
      - 96/6
      - 576
      - 0.45
-     - -8.30
+     - -8.39
      - 0.0039
    * - xconveyor.xmf
      - y follower
-     - 5/1
-     - 5
-     - 2.44
-     - -0.54
-     - 0.0013
+     - 7/1.4
+     - 9.8
+     - 1.74
+     - -0.45
+     - 0.0008
 
 By group the variance splits as follows.
 
@@ -183,45 +186,48 @@ By group the variance splits as follows.
      - Devices
      - Share of variance
      - sigma/mean of G
-     - C_gg today (fF)
+     - C_gg (fF)
    * - Conveyor translinear loop
      - xma, xmb, xmu, xmn
-     - 55.5%
-     - 0.0314
-     - 97
+     - 51.7%
+     - 0.0224
+     - 192
    * - Conveyor sinking mirror
      - xpn, xpn3
-     - 20.9%
-     - 0.0193
-     - 69
+     - 20.3%
+     - 0.0140
+     - 136
    * - Transconductor load
      - xp1a, xp1b, xp2a, xp2b
-     - 17.0%
-     - 0.0174
-     - 75
+     - 15.8%
+     - 0.0124
+     - 147
    * - Bias mirror feeds
      - xnf, xnt1 to xnt4, xpu, xpd
-     - 6.5%
+     - 11.9%
      - 0.0107
      - 4700
    * - The other 86 devices
      -
      - 0.2%
-     - 0.0017
+     - 0.0014
      -
    * - Sum
      -
      - 100%
-     - 0.0421
+     - 0.0311
      -
 
 C_gg is the gate capacitance that the kit's model reports at the normal-mode operating point.
+The sigma is set by the conveyor's translinear loop, its sinking mirror and the transconductor's
+load, which together carry 87.9% of the variance. The lvt cascodes on vps and their diode xpsd
+together carry 0.09%.
 
-The sum of 0.0421 compares with 0.0450 (sigma 0.0437 about a mean of 0.97) from
-``signoff sim signoff/priphase.toml dcgain --corner tt --samples 30 --schematic``. A sigma from
-30 samples is uncertain by about 13%, so the budget accounts for the Monte Carlo figure within
-its own spread. The same command on the extracted core (without ``--schematic``) reads 0.054.
-That difference has not been examined.
+The sampled figures lie 13% (extracted core, 0.027) and 7% (schematic run, 0.029) under the sum
+of 0.0311, and a sigma from 30 samples has a relative standard error of about 13%. At commit
+be0e4c6 the extracted core read 0.038 in the sign-off run, 22% over the same budget. The
+difference between the sampled figures and the budget is therefore the draw of the fixed seeds,
+and 0.031 is the figure to expect from the design.
 
 The buffer and the test block together carry less than 0.01% of the variance. In test mode the
 series gate is off and the shunt gate carries no DC current, and the buffer follower's slope is
@@ -230,58 +236,83 @@ series gate is off and the shunt gate carries no DC current, and the buffer foll
 Rest offset
 -----------
 
-The same runs give the rest offset of NO against VCM, -5.59 mV unshifted, with a budget sigma of
-5.3 mV. It is set by other devices than the gain. The largest are the conveyor's y follower
-xmf (2.4 mV), the transconductor load xp2a and xp2b (1.8 mV), xp1a and xp1b (1.7 mV), the
-transconductor pair xm1a and xm1b and xm2a and xm2b (1.7 mV each side) and xbias.xnf (1.3 mV).
-No Monte Carlo of the offset was run to compare with.
+The same runs give the rest offset of NO against VCM, -4.68 mV unshifted, with a budget sigma of
+4.0 mV. Its largest contributors are the conveyor's y follower xmf (1.73 mV), xbias.xnf
+(1.33 mV), the transconductor load xp2a and xp2b (1.25 mV) and xp1a and xp1b (1.23 mV), and the
+transconductor pair xm1a and xm1b and xm2a and xm2b (1.22 mV each side). The follower and the
+pair barely move the gain. The sign-off has no sampled offset row to compare with.
 
 Sizing for 0.02
 ---------------
 
-The conveyor's translinear loop, its sinking mirror and the transconductor's load set 93.4% of
-the variance. Enlarging the loop and the sinking mirror alone can't reach 0.02, because the
-devices left at their size then give 0.0205. Enlarging all three groups by one factor needs 5.9
-times their area. A factor of 6 leaves 0.0198. With W/L held, so that every V_GS and V_DSAT
-stays where it is, the sizes become the following.
+The area factor below is the one factor, applied to the groups named, that brings the sum to
+0.02 while every other device keeps its size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Groups enlarged
+     - Variance left in the others
+     - Area factor
+   * - Conveyor translinear loop
+     - 48.3%
+     - none, 0.0216 is left
+   * - Loop and sinking mirror
+     - 28.0%
+     - 5.4
+   * - Loop, sinking mirror and transconductor load
+     - 12.1%
+     - 3.0
+   * - The three groups and the bias mirror feeds
+     - 0.2%
+     - 2.4
+
+Three times the area of the three groups brings the sum to 0.0200. With W/L held, so that every
+V_GS and V_DSAT stays where it is, the sizes become the following.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - First sizes
-     - At 6 times the area
-     - Added gate capacitance
+     - Present sizes
+     - At 3 times the area
+     - Added gate capacitance, estimated
    * - Conveyor translinear loop
-     - 5/1, 5 um2
-     - 12.2/2.45, 30 um2
-     - 240 fF on u (xmb and xmu), 120 fF on a, 120 fF on x
+     - 7/1.4, 9.8 um2
+     - 12.1/2.42, 29.4 um2
+     - 190 fF on u (xmb and xmu), 96 fF on a, 96 fF on x
    * - Conveyor sinking mirror
-     - 16/0.5, 8 um2
-     - 39/1.22, 48 um2
-     - 345 fF on nn, and 170 fF more if xpn2 follows to keep its ratio
+     - 22.6/0.7, 15.8 um2
+     - 39.1/1.21, 47.5 um2
+     - 270 fF on nn, and 135 fF more if xpn2 follows to keep its ratio
    * - Transconductor load
-     - 8/0.5, 4 um2 a unit
-     - 19.6/1.22, 24 um2 a unit
-     - 375 fF on d1
+     - 11.3/0.7, 7.9 um2 a unit
+     - 19.6/1.21, 23.7 um2 a unit
+     - 290 fF on d1
 
-The added capacitance is five times today's C_gg of each group, because C_gg grows about in
-proportion to area whatever the shape. Junction capacitance of the wider devices is not
-included. The node x is the conveyor's VCM pin. The nodes nn and d1 carry the conveyor's and the transconductor's
-mirror poles, and u and a sit inside the conveyor's translinear loop, so the flat, stability
-and tuning rows must be run again on any resized cell. None of these resizings has been
-simulated.
+The added capacitance is twice the present C_gg of each group, because C_gg grows about in
+proportion to area whatever the shape. The doubling described below took the C_gg of the three
+groups from 97, 69 and 75 fF to 192, 136 and 147 fF. Junction capacitance of the wider devices
+is not included. The node x is the conveyor's VCM pin. The nodes nn and d1 carry the conveyor's
+and the transconductor's mirror poles, and u and a sit inside the conveyor's translinear loop,
+so the flat, stability and tuning rows must be run again on any resized cell. None of these
+resizings has been simulated. The flat gain already reads 0.88 dB at ff_hot on the extracted
+core in ``signoff run signoff/priphase.toml``, 0.12 dB under its limit, and the last doubling
+raised it because the larger gates slow the x port and the load mirror (Design failures, section
+Mismatch on the extracted core).
 
-Enlarging the bias mirror feeds as well would lower the factor to 4.5, but xpu and xpd are
-already 576 um2 each, on a vpb line that carries about 13.7 pF of gates.
+The last row of the area factors is of little use, because xpu and xpd are already 576 um2 each,
+on a vpb line that carries about 13.7 pF of gates.
 
-At twice the area
+Before the resize
 -----------------
 
-The three groups were then given twice their first area at the same W/L (the gm units 7/1.4,
-the sinking mirror 22.6/0.7, the load 11.3/0.7). The same
-command on those cells gives a sum of 0.0311, with the loop at 51% of the variance, the
-sinking mirror at 21% and the load at 16%, against 0.034 from the 30-sample dcgain run on the
-schematic and 0.038 on the extracted core (sign-off run). The flat gain under mismatch reads
--0.87 dB at worst on the extracted core, and the flat gain at 20 MHz rose from 0.62 dB to
-0.88 dB at ff_hot, 0.12 dB under its limit. A further step was not tried.
+The figures of this section are the state before the gm units, the sensing mirror and the
+transconductor's load were given twice their area at the same W/L (Design failures, section Mismatch
+on the extracted core). With the first sizes (cells/ of commit 0130f57, the gm units 5/1, the
+sinking mirror 16/0.5 and the load 8/0.5 a unit), ``python3 -m model.mismatch`` on the schematic
+gave a sum of 0.0421, with the translinear loop at 55.5% of the variance, the sinking mirror at
+20.9% and the load at 17.0%. The 30-sample run
+``signoff sim signoff/priphase.toml dcgain --corner tt --samples 30 --schematic`` read 0.045 on the
+schematic, and the same command on the extracted core read 0.054. The same three groups set the
+sigma then as now, and the doubling lowered the budget from 0.0421 to 0.0311.

@@ -2,13 +2,14 @@ Distortion split
 ================
 
 The thd row (50 mV peak at 1 MHz on INP, IBIAS set for a 90 degree frequency of 4 MHz, at most
-1.5%) is missed at every corner but ss_hot and ff_hot. This section splits the distortion of the
-section between the conveyor, the transconductor and the buffer at tt and at ff_cold, the worst
-corner. One block at a time is replaced by an ideal linear stand-in of the same small-signal
-value at the operating point of the whole section. The stand-ins exist only in the diagnostic
-testbench benches/thd_split.sp and are not part of the design, so no figure below is a
-sign-off figure. The results on this page are from one run of ``make thd-split`` on the cells of
-commit be0e4c6, and each table names the netlist it was taken from.
+1.5%) is missed on the extracted core at every corner but ss_hot and ff_hot in
+``signoff run signoff/priphase.toml``. This section splits the distortion of the section between
+the conveyor, the transconductor and the buffer at tt and at ff_cold, the worst corner. One
+block at a time is replaced by an ideal linear stand-in of the same small-signal value at the
+operating point of the whole section. The stand-ins exist only in the diagnostic testbench
+benches/thd_split.sp and are not part of the design, so no figure below is a sign-off figure.
+The results on this page are from one run of ``make thd-split`` on the cells of commit cac25d7,
+and each table names the netlist it was taken from.
 
 Method
 ------
@@ -41,7 +42,8 @@ NO), as admittances against V(INP) - V(VCM) and V(NO) - V(VCM).
        whole section.
 
 The buffer is judged by the difference between THD at NO and at OUT. A stand-in with the same
-small-signal value must keep the 90 degree frequency, and every case comes within 0.5% of 4 MHz.
+small-signal value must keep the 90 degree frequency. The whole section and both stand-in cases
+come within 0.5% of 4 MHz on either netlist at both corners.
 
 .. list-table:: Small-signal values at 1 MHz, extracted core
    :header-rows: 1
@@ -51,20 +53,20 @@ small-signal value must keep the 90 degree frequency, and every case comes withi
      - tt
      - ff_cold
    * - IBIAS (uA)
-     - 15.74
-     - 11.18
+     - 15.78
+     - 11.21
    * - 1/Rx (uS), lag (deg)
-     - 138.6, 1.95
-     - 124.2, 2.16
+     - 138.5, 1.96
+     - 124.1, 2.16
    * - gm (uS), capacitance (fF)
-     - 140.9, -64.6
-     - 124.8, -67.1
+     - 141.1, -64.8
+     - 125.0, -65.1
    * - z line output (uS), capacitance (fF)
-     - 0.054, 63.3
-     - 0.044, 58.3
+     - 0.066, 63.6
+     - 0.054, 58.8
    * - f90 whole, ideal gm, ideal conveyor (MHz)
      - 4.000, 4.007, 3.986
-     - 3.997, 4.004, 3.981
+     - 3.997, 4.005, 3.981
 
 Results
 -------
@@ -72,7 +74,7 @@ Results
 Harmonics are read at NO from an FFT over the last two of five periods. THD takes harmonics 2 to
 9 (thd_pct of model/measure.py), and the rest offset is V(NO) - V(VCM) at the operating point.
 
-.. list-table:: tt (1.8 V, 27 C), extracted core, IBIAS 15.74 uA
+.. list-table:: tt (1.8 V, 27 C), extracted core, IBIAS 15.78 uA
    :header-rows: 1
    :widths: 28 12 12 12 12 12
 
@@ -85,29 +87,29 @@ Harmonics are read at NO from an FFT over the last two of five periods. THD take
    * - whole
      - 1.80
      - 1.81
-     - 0.99
-     - 1.51
-     - -4.0
+     - 1.00
+     - 1.50
+     - -4.1
    * - ideal gm
-     - 0.84
+     - 0.83
      - 0.84
      - 0.47
-     - 0.70
+     - 0.69
      - -2.6
    * - ideal conveyor
-     - 1.15
-     - 1.15
+     - 1.14
+     - 1.14
      - 0.16
      - 1.13
-     - -1.7
+     - -1.8
    * - ideal conveyor, shifted
      - 1.25
      - 1.25
      - 0.52
-     - 1.14
-     - -4.0
+     - 1.13
+     - -4.1
 
-.. list-table:: ff_cold (1.98 V, -40 C), extracted core, IBIAS 11.18 uA
+.. list-table:: ff_cold (1.98 V, -40 C), extracted core, IBIAS 11.21 uA
    :header-rows: 1
    :widths: 28 12 12 12 12 12
 
@@ -118,28 +120,28 @@ Harmonics are read at NO from an FFT over the last two of five periods. THD take
      - HD3 (%)
      - Rest offset (mV)
    * - whole
+     - 3.44
      - 3.45
-     - 3.46
-     - 1.73
-     - 2.98
+     - 1.75
+     - 2.96
      - -4.0
    * - ideal gm
      - 1.61
      - 1.62
-     - 0.66
+     - 0.68
      - 1.47
      - -2.5
    * - ideal conveyor
-     - 2.03
-     - 2.04
-     - 0.25
-     - 2.01
-     - -1.7
-   * - ideal conveyor, shifted
-     - 2.22
-     - 2.22
-     - 0.90
      - 2.02
+     - 2.02
+     - 0.26
+     - 2.00
+     - -1.8
+   * - ideal conveyor, shifted
+     - 2.20
+     - 2.21
+     - 0.90
+     - 2.01
      - -4.0
 
 On the schematics of every block the split is the same, with slightly higher figures.
@@ -149,33 +151,34 @@ On the schematics of every block the split is the same, with slightly higher fig
    :widths: 28 18 18
 
    * - Case
-     - tt, 15.15 uA
-     - ff_cold, 10.71 uA
+     - tt, 15.18 uA
+     - ff_cold, 10.74 uA
    * - whole
      - 1.93, -4.4
      - 3.72, -4.4
    * - ideal gm
-     - 0.88, -2.9
+     - 0.87, -2.9
      - 1.72, -2.9
    * - ideal conveyor
      - 1.20, -1.7
-     - 2.13, -1.7
+     - 2.12, -1.8
    * - ideal conveyor, shifted
-     - 1.34, -4.4
-     - 2.38, -4.4
+     - 1.33, -4.4
+     - 2.37, -4.4
 
 What sets the distortion
 ------------------------
 
 The figures in this section are from the extracted core unless the schematic is named.
 
-The transconductor is the larger source. With an ideal conveyor the THD at NO is 1.15% at tt and
-2.03% at ff_cold, nearly all of it third harmonic, against 0.84% and 1.61% that the conveyor
+The transconductor is the larger source. With an ideal conveyor the THD at NO is 1.14% at tt and
+2.02% at ff_cold, nearly all of it third harmonic, against 0.83% and 1.61% that the conveyor
 leaves with an ideal transconductor. Most of the transconductor's second harmonic comes
 from the rest offset of NO, which unbalances the pair. Moving the ideal-conveyor case from its
-own -1.7 mV to the whole section's -4.0 mV raises its second harmonic from 0.16% to 0.52% at tt
-(0.25% to 0.90% at ff_cold). The conveyor's own part of that offset, which is the rest offset of
-the ideal-gm case, is -2.6 mV at tt and -2.5 mV at ff_cold, a little under two thirds.
+own -1.8 mV to the whole section's -4.1 mV raises its second harmonic from 0.16% to 0.52% at tt
+(from -1.8 mV to -4.0 mV and from 0.26% to 0.90% at ff_cold). The conveyor's own part of that
+offset, which is the rest offset of the ideal-gm case, is -2.6 mV at tt and -2.5 mV at ff_cold,
+a little under two thirds.
 
 THD at OUT exceeds THD at NO by at most 0.009% in any case on either netlist, and that is all the
 buffer adds. Added as phasors (the h2_*_deg and h3_*_deg figures), the harmonics of the ideal-gm
@@ -198,5 +201,5 @@ the drawn bias mirror, conveyor, transconductor and section capacitor from their
 netlists, and the buffer and test block from their schematics. The small-signal values, f90 of
 each case and the rest offsets are printed in run.log, the harmonics (model/thd_split.py) in
 post.log, under build/thd_split/<netlist>_<corner>/spec/thd_split/<corner>/. In the run quoted
-here the simulation took about 40 seconds on one core for an extracted netlist and about
-15 seconds for the schematics.
+here the simulation took 45 to 50 seconds on one core for an extracted netlist and about
+20 seconds for the schematics.

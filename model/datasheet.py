@@ -54,7 +54,8 @@ Tunable first-order allpass section, one CCCTA and one floating 5 pF cap_mim_m3_
 With TSEL high the series gate opens, NC is held at VCM and the IMON copy turns on. The DC gain
 read steps INP to VCM +-5 mV and takes G = dV(OUT)/dV(INP) = -A_buf/(Rx gm); the bias read takes
 I(IMON) with the pad held at VCM. The schematic reads |G| = {gain_tt} at tt (dcgain bench, no
-mismatch) and I(IMON) within 1.1% of IBIAS at every corner (test block testbench).
+mismatch) and I(IMON) 1.3 to 1.4% under IBIAS at every corner (test block testbench,
+`make blocks`).
 
 ## Results
 

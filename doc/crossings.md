@@ -6,7 +6,7 @@ transconductor_block.sp). `make blocks` runs each of them at the five locked cor
 signoff/priphase.limits.toml and at four crossings that lie inside the specification's ranges of
 process, temperature and supply but that no locked corner covers. Every testbench biases its
 block at 20 uA, and the test block's IMON copy is read at 2 and 50 uA as well. The figures on
-this page are from the schematic, from one run of `make blocks` on the cells of commit be0e4c6,
+this page are from the schematic, from one run of `make blocks` on the cells of commit cac25d7,
 where the drawn blocks' cell files hold devices only and the buffer and the test block keep
 their estimated junction and wire loads. CI does not run the block testbenches, so
 `make blocks` must be run again after a change to cells/.
@@ -19,10 +19,10 @@ PDK_ROOT must name the folder that holds sky130A. The decks name the kit as
 $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, which ngspice expands, and model/blocks.py
 stops with a message when PDK_ROOT is unset or the library is missing. The runner copies cells/
 to build/blocks/cells before the first deck, and every corner of one run uses that copy.
-Two ngspice processes run at a time, and the four decks take about two minutes. Each corner's
-deck and log are kept in build/blocks/DECK/CORNER/, and each deck's table of every printed figure
-in build/blocks/DECK.md. The command exits with an error when any run prints an ngspice error,
-after all tables are written.
+Two ngspice processes run at a time, and in the run quoted here the four decks took under three
+minutes. Each corner's deck and log are kept in build/blocks/DECK/CORNER/, and each deck's table
+of every printed figure in build/blocks/DECK.md. The command exits with an error when any run
+prints an ngspice error, after all tables are written.
 
 ## Corners
 
@@ -86,15 +86,15 @@ worst IMON current with TSEL low.
 
 | Corner | series gate (Ohm) | shunt gate (Ohm) | NC (fF) | INP (fF) | section capacitor (pF) | worst IMON error (%) | IMON off (pA) |
 |---|---|---|---|---|---|---|---|
-| tt | 19.4 | 133 | 381 | 294 | 5.000 | 0.87 | 1.6 |
-| ss_cold | 25.3 | 275 | 397 | 243 | 5.617 | 1.08 | 0.8 |
-| ss_hot | 34.7 | 260 | 346 | 306 | 5.617 | 0.92 | 53.6 |
-| ff_cold | 11.0 | 70 | 421 | 269 | 4.416 | 0.88 | 1.0 |
-| ff_hot | 18.5 | 110 | 363 | 321 | 4.416 | 0.88 | 94.6 |
-| ss_cold_high_supply | 13.3 | 93 | 408 | 268 | 5.617 | 0.89 | 1.0 |
-| ff_hot_low_supply | 27.6 | 185 | 357 | 310 | 4.416 | 0.92 | 91.9 |
-| ss_cold_low_passives | 25.3 | 275 | 397 | 243 | 4.416 | 1.08 | 0.8 |
-| ff_cold_high_passives | 11.0 | 70 | 421 | 269 | 5.617 | 0.88 | 1.0 |
+| tt | 19.4 | 133 | 381 | 294 | 5.000 | 1.27 | 1.6 |
+| ss_cold | 25.3 | 275 | 397 | 243 | 5.617 | 1.35 | 0.8 |
+| ss_hot | 34.7 | 260 | 346 | 306 | 5.617 | 1.37 | 53.6 |
+| ff_cold | 11.0 | 70 | 421 | 269 | 4.416 | 1.26 | 1.0 |
+| ff_hot | 18.5 | 110 | 363 | 321 | 4.416 | 1.34 | 94.6 |
+| ss_cold_high_supply | 13.3 | 93 | 408 | 268 | 5.617 | 1.29 | 1.0 |
+| ff_hot_low_supply | 27.6 | 185 | 357 | 310 | 4.416 | 1.38 | 91.9 |
+| ss_cold_low_passives | 25.3 | 275 | 397 | 243 | 4.416 | 1.35 | 0.8 |
+| ff_cold_high_passives | 11.0 | 70 | 421 | 269 | 5.617 | 1.26 | 1.0 |
 
 ## Conveyor
 
@@ -108,15 +108,15 @@ y = VCM, and the margin is the least V_DS - V_DSAT of xmf from VCM -50 mV to VCM
 
 | Corner | 1/Rx (uS) | z current gain | z at rest (uA) | z and mirror sink at rest (uA) | least xmf margin (mV) |
 |---|---|---|---|---|---|
-| tt | 174 | -0.963 | 19.5 | -0.47 | 651 |
-| ss_cold | 194 | -0.969 | 18.9 | -1.08 | 931 |
-| ss_hot | 147 | -0.975 | 19.6 | -0.35 | 665 |
-| ff_cold | 209 | -0.950 | 19.4 | -0.57 | 633 |
-| ff_hot | 157 | -0.955 | 20.1 | 0.13 | 366 |
-| ss_cold_high_supply | 205 | -0.956 | 19.3 | -0.72 | 749 |
-| ff_hot_low_supply | 151 | -0.968 | 19.8 | -0.15 | 548 |
-| ss_cold_low_passives | 194 | -0.969 | 18.9 | -1.08 | 931 |
-| ff_cold_high_passives | 209 | -0.950 | 19.4 | -0.57 | 633 |
+| tt | 174 | -0.960 | 19.5 | -0.47 | 651 |
+| ss_cold | 194 | -0.966 | 18.8 | -1.08 | 931 |
+| ss_hot | 147 | -0.969 | 19.6 | -0.35 | 665 |
+| ff_cold | 208 | -0.950 | 19.4 | -0.57 | 633 |
+| ff_hot | 157 | -0.954 | 20.1 | 0.13 | 366 |
+| ss_cold_high_supply | 206 | -0.951 | 19.2 | -0.72 | 749 |
+| ff_hot_low_supply | 151 | -0.967 | 19.8 | -0.15 | 548 |
+| ss_cold_low_passives | 194 | -0.966 | 18.8 | -1.08 | 931 |
+| ff_cold_high_passives | 208 | -0.950 | 19.4 | -0.57 | 633 |
 
 ## Transconductor
 
@@ -130,24 +130,27 @@ transconductance and its pole by gm, and the allpass needs their ratio at one.
 
 | Corner | gm (uS) | output at rest (uA) | conveyor z transconductance (uS) | gm Rx | gm over z transconductance |
 |---|---|---|---|---|---|
-| tt | 167 | -0.27 | 168 | 0.960 | 0.998 |
-| ss_cold | 188 | -0.78 | 188 | 0.972 | 1.004 |
-| ss_hot | 144 | -0.20 | 143 | 0.980 | 1.006 |
-| ff_cold | 196 | -0.34 | 198 | 0.940 | 0.991 |
-| ff_hot | 148 | 0.10 | 150 | 0.947 | 0.993 |
-| ss_cold_high_supply | 193 | -0.38 | 196 | 0.941 | 0.986 |
-| ff_hot_low_supply | 146 | -0.16 | 146 | 0.970 | 1.003 |
-| ss_cold_low_passives | 188 | -0.78 | 188 | 0.972 | 1.004 |
-| ff_cold_high_passives | 196 | -0.34 | 198 | 0.940 | 0.991 |
+| tt | 167 | -0.28 | 167 | 0.959 | 1.000 |
+| ss_cold | 188 | -0.80 | 187 | 0.970 | 1.005 |
+| ss_hot | 144 | -0.20 | 143 | 0.976 | 1.008 |
+| ff_cold | 196 | -0.35 | 197 | 0.942 | 0.993 |
+| ff_hot | 148 | 0.10 | 149 | 0.948 | 0.995 |
+| ss_cold_high_supply | 193 | -0.39 | 195 | 0.939 | 0.988 |
+| ff_hot_low_supply | 146 | -0.17 | 145 | 0.971 | 1.005 |
+| ss_cold_low_passives | 188 | -0.80 | 187 | 0.970 | 1.005 |
+| ff_cold_high_passives | 196 | -0.35 | 197 | 0.942 | 0.993 |
 
 ## Blocks at the crossings
 
 No block stops working at a crossing, and every margin that the testbenches print stays positive
-at all nine corners. The least is the buffer's 115 mV at ss_cold and ss_cold_low_passives. At the
-supply crossings (ss_cold_high_supply and ff_hot_low_supply) no figure in the table below is
-worse than at the worst locked corner, with one exception. The transconductor's gm over the z
-transconductance is 0.986 at ss_cold_high_supply, 1.4% from one, against 0.991 at ff_cold, the
-locked corner furthest from one. This check therefore fails at ss_cold_high_supply.
+at all nine corners. The least is the buffer's 115 mV at ss_cold and ss_cold_low_passives.
+
+At the supply crossings (ss_cold_high_supply and ff_hot_low_supply) every figure in the table
+below is at least as good as at the worst locked corner but two, so this check fails at both
+supply crossings. The test block's IMON error is 1.38% at ff_hot_low_supply, against 1.37% at
+ss_hot, the worst locked corner. The copy reads low at every corner and current, most of all at
+2 uA. The transconductor's gm over the z transconductance is 0.988 at ss_cold_high_supply, 1.2%
+from one, against 1.008 at ss_hot, the locked corner furthest from one (0.8%).
 
 | Block | Figure | Worst locked corner | Worst of the two supply crossings |
 |---|---|---|---|
@@ -157,10 +160,10 @@ locked corner furthest from one. This check therefore fails at ss_cold_high_supp
 | buffer | least margin | 115 mV at ss_cold | 205 mV at ff_hot_low_supply |
 | test block | series gate | 34.7 Ohm at ss_hot | 27.6 Ohm at ff_hot_low_supply |
 | test block | shunt gate | 275 Ohm at ss_cold | 185 Ohm at ff_hot_low_supply |
-| test block | IMON error | 1.08% at ss_cold | 0.92% at ff_hot_low_supply |
+| test block | IMON error | 1.37% at ss_hot | 1.38% at ff_hot_low_supply |
 | conveyor | least xmf margin | 366 mV at ff_hot | 548 mV at ff_hot_low_supply |
 | conveyor | z and sink at rest | -1.08 uA at ss_cold | -0.72 uA at ss_cold_high_supply |
-| transconductor | gm over the z transconductance | 0.991 at ff_cold | 0.986 at ss_cold_high_supply |
+| transconductor | gm over the z transconductance | 1.008 at ss_hot | 0.988 at ss_cold_high_supply |
 
 The passive crossings leave every DC figure at its value at ss_cold or ff_cold, because only the
 capacitors differ. At ss_cold_low_passives the low compensation capacitor raises the buffer's
@@ -169,5 +172,5 @@ peak gain from 0.24 dB (ss_cold) to 0.41 dB and its worst overshoot from 8.2% to
 overshoots less than at ff_cold (8.3% against 10.0%).
 
 In the conveyor the x port conducts 3 to 5% more than z returns (z current gain
--0.975 to -0.950), so gm Rx is 0.94 to 0.98 while gm stays within 1.5% of the
+-0.969 to -0.950), so gm Rx is 0.94 to 0.98 while gm stays within 1.3% of the
 z transconductance at every corner.
