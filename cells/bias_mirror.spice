@@ -1,6 +1,6 @@
 .subckt bias_mirror vdd vss ibias vnb vpc vps tail sink ibuf biasu biasq biasr biasf
 
-* cascodes everywhere are 8/0.5: short, because they only need a v_dsat under 0.15 V at 12.5 uA
+* cascodes are 8/0.5 unless noted: short, because they only need a v_dsat under 0.15 V at 12.5 uA
 
 * input leg, stacked diodes; the pin is the cascode gate line, so cascoded copies see exactly the diode v_ds
 * lvt cascode at w/l 32 keeps the pin low enough for the copies' cascodes to stay saturated at ss_cold and 50 uA

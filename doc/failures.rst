@@ -246,33 +246,39 @@ Saturation margin in the bias lines
 
 The headroom row (at least 50 mV of V_DS - V_DSAT on every device that carries current, input
 at VCM and +-50 mV, ss_cold and ff_hot, 2, 10 and 50 uA) read -0.3, 60 and -58 mV at ss_cold and
--73, -130 and -304 mV at ff_hot (headroom bench, extracted core). Three groups of devices set
-it: the mirrors on the vps line at ss_cold (their diode's sink in triode at 50 uA, the
+-73, -130 and -304 mV at ff_hot (headroom bench, extracted core, ``signoff run``). Three groups
+of devices set it: the mirrors on the vps line at ss_cold (their diode's sink in triode at 50 uA, the
 transconductor's load copy at 2 uA), the lvt cascodes gated by the IBIAS pin at ss_cold and
 50 uA, and the low-voltage cascode xpdc of the pmos reference at ff_hot. Four attempts were
-made, each run with the headroom bench on the schematic at the six points, and the rest bench
-where the pmos line moved.
+made, each run at the six points with the headroom bench on the schematic of the cell files
+without estimated loads (``signoff sim signoff/priphase.toml headroom --schematic``), and with
+the rest bench the same way where the pmos line moved.
 
 1. The vps diode alone, pfet_01v8 at 1/1 and 2/1 instead of 0.42/1. At 1/1 ss_cold and 50 uA
    rose from -58 to -19 mV, but ss_cold and 2 uA fell from -13 to -38 mV and the sensing
-   mirror at ff_hot and 2 uA to -17 mV. At 2/1 every point was worse. The diode follows a log
-   law at 2 uA and a square-root law at 50 uA, and the pfet_01v8 cascodes need 1.4 V of V_SG at
-   ss_cold and 50 uA, so no width serves both ends. Not taken.
+   mirror at ff_hot and 2 uA to -17 mV. At 2/1 ss_cold and 50 uA read -31 mV, but 2 and 10 uA
+   fell to -58 and -61 mV. The diode follows a log law at 2 uA and a square-root law at 50 uA,
+   and the pfet_01v8 cascodes need 1.4 V of V_SG at ss_cold and 50 uA, so no width serves both
+   ends. Not taken.
 2. The vpc diode xpcd at 4/2, 6/2, 8/2, 10/2 and 12/2 instead of 2/2, with xpdc and the fold
    cascode xpc at twice their width. At 10/2 ff_hot read -19, 21 and 27 mV (2, 10 and 50 uA),
    but the rest offset at ss_cold and 50 uA moved from -10.1 to -12.6 mV (rest bench,
    schematic), over the rest_offset row, because the reference's V_SD fell against that of the
    uncascoded feeds of u and q. At 4/2, and at 6/2 with the wider cascodes, the offset moved by
-   1.2 mV and ff_hot still read -144 and -59 mV at worst. At ff_hot and 2 uA the reference's own V_SG is 0.19 V, which cannot hold
-   its V_DSAT (0.067 V) and the cascode's (0.073 V) with 50 mV on each. Not taken.
+   about 1.1 mV and ff_hot still read -144 and -59 mV at worst. At ff_hot and 2 uA the reference's
+   own V_SG is 0.19 V, which cannot hold its V_DSAT (0.067 V) and the cascode's (0.073 V) with
+   50 mV on each. Not taken.
 3. The cascodes on vps (xpnc, xpn3c, xp1c, xp2c) and their diode in pfet_01v8_lvt, the diode at
    1/1, and the input leg's lvt cascodes at 16/0.5 instead of 8/0.5 so that the IBIAS pin sits
-   lower. On the schematic ss_cold read 16, 48 and -0.1 mV and the rest offset, supply
-   rejection, flat gain and THD moved by less than 0.1 mV, 0.1 dB, 0.03 dB and 0.04%. Taken.
-   The extracted core reads 30.5, 59.5 and -7.8 mV at ss_cold, the last on the u feed xpu.
+   lower. On the schematic ss_cold read 16, 48 and -0.1 mV. The rest offset at tt, ss_cold and
+   ff_hot moved by at most 0.12 mV, the supply rejection at ss_cold by 0.04 dB at 50 uA (it rose
+   1.4 dB at 20 uA), the flat gain at ff_hot by 0.02 dB and the THD at ff_cold by 0.01% (rest,
+   psrr, ac and thd benches, schematic). Taken.
+   The extracted core reads 30.5, 59.5 and -7.8 mV at ss_cold (``signoff run``), the last on
+   the u feed xpu.
    With the IBIAS pin lower, every copy cascoded from it runs at a smaller V_DS than its
    diode, and the IMON copy now reads 1.3 to 1.4% under IBIAS at every corner against 0.9 to
-   1.1% before (test block testbench, ``make blocks``).
+   1.1% before (test block testbench, schematic, ``make blocks``).
 4. The pmos reference as a plain diode, without xpdc. Every ff_hot point rose to 31 mV or more
    and ss_cold stayed at 1.3 mV, but the rest offset at ss_cold read -12.9 mV (schematic), for
    the same reason as in attempt 2. Not taken.
@@ -306,7 +312,7 @@ slow the x port and the load mirror. A sigma of 0.02 would need about six times 
 which was not tried, because twice the area already took the flat gain to 0.88 dB.
 
 After the cascodes on vps became lvt (saturation margin entry above) the same rows read
--0.70 dB and 0.027 on the extracted core. The threshold-mismatch budget (``make mismatch``)
+-0.70 dB and 0.027 on the extracted core (``signoff run``). The threshold-mismatch budget (``make mismatch``)
 reads 0.0311 both before and after that change, so the fall from 0.038 is the 30 fixed-seed
 samples landing on another device list, not a better design. 0.03 is the figure to expect.
 

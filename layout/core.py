@@ -172,6 +172,8 @@ TRACK_PITCH = 0.6
 TRACK_MARGIN = 0.2
 CHANNEL_CLEARANCE = 0.3
 TAP_CLEARANCE = 0.5
+# from a row's edge to the centre line of its tap strip, past the gate bar
+RAIL_OFFSET = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
 CUT_CLEARANCE = 0.2
 TIE_CLEARANCE = 0.35
 
@@ -370,11 +372,10 @@ def bias_mirror(layout):
     # vdd only at the ends, because the straps into the channel cross it on metal1.
     nmos_base = NMOS_WIDTH
     tracks, channel_top = channel_tracks(nmos_base, TRACKS)
-    rail_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
     well_tap = snap(channel_top + CHANNEL_CLEARANCE)
-    pmos_base = well_tap + RING_WIDTH + rail_offset
-    vss_tap = nmos_base - NMOS_WIDTH - rail_offset - RING_WIDTH
-    vdd_tap = pmos_base + PMOS_WIDTH + rail_offset
+    pmos_base = well_tap + RING_WIDTH + RAIL_OFFSET
+    vss_tap = nmos_base - NMOS_WIDTH - RAIL_OFFSET - RING_WIDTH
+    vdd_tap = pmos_base + PMOS_WIDTH + RAIL_OFFSET
     nmos = Row(cell, nmos_base, 1, "vss", vss_tap + RING_WIDTH / 2, tracks, vias)
     pmos = Row(cell, pmos_base, -1, "vdd", vdd_tap + RING_WIDTH / 2, tracks, vias)
 
@@ -511,12 +512,11 @@ def conveyor(layout):
     # rows and channel
     base = 0.0
     tracks, channel_top = channel_tracks(base, CONVEYOR_TRACKS)
-    rail_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
     hole_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + HOLE_TAP_CLEARANCE
     pfet_base = snap(channel_top + CHANNEL_CLEARANCE + GATE_BAR_GAP + GATE_BAR_WIDTH)
-    vss_tap = base - SUBSTRATE_WIDTH - rail_offset - RING_WIDTH
+    vss_tap = base - SUBSTRATE_WIDTH - RAIL_OFFSET - RING_WIDTH
     hole_tap = base - LOOP_WIDTH - hole_offset - RING_WIDTH
-    vdd_tap = pfet_base + max(PFET_WIDTH, MIRROR_WIDTH) + rail_offset
+    vdd_tap = pfet_base + max(PFET_WIDTH, MIRROR_WIDTH) + RAIL_OFFSET
 
     # substrate nfets
     substrate = Row(cell, base, 1, "vss", vss_tap + RING_WIDTH / 2, tracks, vias)
@@ -642,10 +642,9 @@ def transconductor(layout):
     # rows and channel
     nmos_base = PAIR_WIDTH
     tracks, channel_top = channel_tracks(nmos_base, GM_TRACKS)
-    rail_offset = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
     pmos_base = snap(channel_top + CHANNEL_CLEARANCE + GATE_BAR_WIDTH + GATE_BAR_GAP)
-    tail_tap = nmos_base - PAIR_WIDTH - rail_offset - RING_WIDTH
-    vdd_tap = pmos_base + LOAD_WIDTH + rail_offset
+    tail_tap = nmos_base - PAIR_WIDTH - RAIL_OFFSET - RING_WIDTH
+    vdd_tap = pmos_base + LOAD_WIDTH + RAIL_OFFSET
     nmos = Row(cell, nmos_base, 1, "tail", tail_tap + RING_WIDTH / 2, tracks, vias)
     pmos = Row(cell, pmos_base, -1, "vdd", vdd_tap + RING_WIDTH / 2, tracks, vias)
 
