@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # klayout.db lives in the EDA tools' Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: setup sim test pytest signoff pending layout layout-png schematic-run blocks thd-split mismatch plots datasheet clean
+.PHONY: setup sim test pytest signoff pending layout layout-png schematic-run typical-parameters blocks thd-split mismatch curves plots datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -61,11 +61,42 @@ thd-split: layout
 mismatch:
 	$(PYTHON) -m model.mismatch
 
+CURVES := build/curves
+CURVE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+# bench, bias currents, the file its deck writes
+CURVE_RUNS := ac:20u:ac.txt tune:2u,3u,5u,7u,10u,15u,20u,30u,40u,50u:tune.txt psrr:2u,20u,50u:psrr.txt noise:20u:noise.txt
+
+# datasheet curves, drawn blocks extracted, every corner
+# signoff sim exits non-zero when a bias that no row judges misses a limit, so every run's data file is checked instead
+curves:
+	@mkdir -p $(CURVES)
+	@for run in $(CURVE_RUNS); do \
+	  bench=$${run%%:*}; rest=$${run#*:}; biases=$${rest%%:*}; file=$${rest#*:}; \
+	  for corner in $(CURVE_CORNERS); do \
+	    out=$(CURVES)/$${bench}_$$corner; \
+	    echo "signoff sim $(CONFIG) $$bench --corner $$corner --at ibias=$$biases --samples 0 --out $$out -j 2"; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --at ibias=$$biases --samples 0 --out $$out -j 2 > $$out.log 2>&1; \
+	    for bias in $$(echo $$biases | tr , ' '); do \
+	      data=$$out/spec/$$bench/$${corner}_ibias_$$bias/$$file; \
+	      test -s $$data || { echo "curves: $$data is missing, see $$out.log"; exit 1; }; \
+	    done; \
+	  done; \
+	done
+
+# datasheet plots from the curves
 plots:
 	$(PYTHON) -m model.plots
+
+# the tt parameters that a tester without corner knowledge predicts from, stored for the model bench
+typical-parameters: layout
+	@mkdir -p build/typical
+	@printf '%s\n' 'include = "signoff/priphase.toml"' '[[bench]]' 'name = "model_store"' 'cell = ["bias_mirror", "conveyor", "transconductor", "buffer", "test_block", "section_cap"]' 'command = "python3 -m model.bench --store model/typical_parameters.json"' > build/typical/typical.toml
+	rm -rf build/typical/out
+	signoff sim -j 1 --out build/typical/out build/typical/typical.toml model_store --corner tt --samples 0
 
 clean:
 	rm -rf build
 
 datasheet:
 	$(PYTHON) -m model.datasheet
+

@@ -8,7 +8,10 @@ vsrc src mid dc 0 ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac dec 50 1e4 2.1e7
+wrdata ac.txt v(src) v(mid) v(inp) v(out)
 meas ac gain_max_db max vdb(out) from=1e4 to=2e7
 meas ac gain_min_db min vdb(out) from=1e4 to=2e7
 meas ac gain_10k_db find vdb(out) at=1e4

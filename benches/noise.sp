@@ -8,9 +8,13 @@ vsrc src mid dc 0 ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 noise v(out) vsrc dec 20 1e4 2e7
 setplot noise2
 let vout_uvrms = onoise_total*1e6
 print vout_uvrms
+setplot noise1
+wrdata noise.txt onoise_spectrum
 .endc
 .end

@@ -8,6 +8,8 @@ vsrc src mid dc 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * vdd ripple, inp and vcm clean
 ac dec 20 1e5 1e7
@@ -29,5 +31,12 @@ print vcm_to_out_db
 let residue = 50e-3*$vdd_gain + 0.2e-3*$vcm_gain
 let psrr_vcm_db = 20*log10(50e-3/residue)
 print psrr_vcm_db
+
+* vdd ripple again, on to 20 MHz, for the datasheet curve
+* a separate sweep, because widening the first one moves its points and the 1 MHz reading with them
+alter @vvcm[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 50 1e5 2e7
+wrdata psrr.txt v(vdd) v(out)
 .endc
 .end
