@@ -325,3 +325,14 @@ of wiring between top and bot, 4.6% of the array, because it counts metal4 over 
 to metal3 overlap although the capm plate lies between them. Each unit's top plate is now
 contacted by two via3 columns under metal4 stripes, which a bar in the gap joins, and the same
 extraction gives 55 fF.
+
+Model poles fitted past 90 degrees
+----------------------------------
+
+The model bench first fitted each parasitic pole (buffer, x port, z mirror, transconductor) to
+the phase of its block run at 20 MHz. At ss_hot and 2 uA the x-port loop and the z mirror have
+their poles below 20 MHz, so their phase there had passed 90 degrees, the tangent changed sign,
+and the time constants came out at -16 ns and -560 ns. The model's phase then never fell through
+90 degrees and the bench stopped at that corner (``signoff sim signoff/priphase.toml model``,
+extracted core). Each pole is now fitted at the highest frequency up to 20 MHz where its phase
+is within 45 degrees, and the x-port pole at ss_hot and 2 uA comes out at 5.1 MHz.
