@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # klayout.db lives in the EDA tools' Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: setup sim test pytest signoff pending layout layout-png schematic-run typical-parameters blocks thd-split mismatch curves plots datasheet clean
+.PHONY: setup sim test pytest signoff pending layout layout-png schematic-run typical-parameters blocks thd-split mismatch curves plots datasheet clean records records-thd records-spur records-mismatch
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -100,3 +100,18 @@ clean:
 datasheet:
 	$(PYTHON) -m model.datasheet
 
+# long records outside CI, whole section with the drawn blocks extracted, written to doc/records.rst
+# make -j 2 records runs two targets at once, each signoff sim on RECORDS_JOBS cores
+RECORDS_JOBS ?= 1
+
+records: records-thd records-spur records-mismatch
+	$(PYTHON) -m model.records page
+
+records-thd: layout
+	$(PYTHON) -m model.records thd -j $(RECORDS_JOBS)
+
+records-spur: layout
+	$(PYTHON) -m model.records spur -j $(RECORDS_JOBS)
+
+records-mismatch: layout
+	$(PYTHON) -m model.records mismatch -j $(RECORDS_JOBS)

@@ -98,6 +98,14 @@ by the tester, and no logic acts during any run.
 Everything not met or not built yet is listed, with its reason, in signoff/pending, which CI
 prints.
 
+`signoff run --release signoff/priphase.toml` was run once, on commit b592ded, and ends in
+SIGNOFF FAIL. It leaves open the rows psrr (26.7 dB at ss_cold and 50 uA), thd (3.45% at
+ff_cold), headroom (-305 mV at ff_hot and 50 uA) and psrr_vcm (25.4 dB at ss_cold and 50 uA).
+Their attempts are recorded in doc/failures.rst (five for thd, four for headroom, and the
+supply rejection entries for psrr and psrr_vcm), but only the locked limits can mark a row out
+of reach, and they mark none, so the section is not released. The stretch rows
+dc_gain_sigma and spur are missed too and gate nothing.
+
 ![Drawn core: conveyor, transconductor, bias mirror, section_cap](doc/layout_core.png)
 
 ## Use
