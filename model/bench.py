@@ -1,10 +1,8 @@
-"""Model bench: block runs at one corner, the section model built from them, and the model set
-against the whole section on transistors.
+"""Command bench of signoff: block runs at one corner, the section model built from them, and
+the whole section on transistors beside it.
 
-Run by signoff as a command bench, from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_TEMP set (and SIGNOFF_IBIAS where a row sets the bias).
-Every deck in benches/model/ is a plain ngspice deck; it is copied into the run folder with the
-corner's header and netlist included and its bias set, and run there with one thread.
+Each deck in benches/model/ is copied into the run folder with the corner's header and netlist
+included and its bias set, and run there with one thread.
 """
 
 import json
@@ -13,7 +11,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import asdict, fields, replace
+from dataclasses import asdict, fields
 from pathlib import Path
 
 import numpy as np
@@ -39,14 +37,6 @@ LAW_LINE = re.compile(r"^law\s+(\S+)\s+(\S+)\s*$")
 
 class RunError(Exception):
     pass
-
-
-def amperes(text):
-    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.strip().lower()
-    if text and text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    return float(text)
 
 
 # decks

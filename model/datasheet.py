@@ -5,6 +5,7 @@ bench's run folders of the former, the stored typical parameters and the long re
 
 import csv
 import json
+import math
 import re
 import subprocess
 import sys
@@ -281,7 +282,7 @@ def typical_section():
         cells = []
         for bias in BIASES:
             value = stored["biases"][bias][key]
-            cells.append(f"{1e-6 / (2 * 3.141592653589793 * value):.3g}" if scale is None else f"{value * scale:.4g}")
+            cells.append(f"{1e-6 / (2 * math.pi * value):.3g}" if scale is None else f"{value * scale:.4g}")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     law = stored["law"]
     return ("\n".join(lines), " | ".join(f"{current * 1e6:g}" for current in law["ibias"]),
@@ -289,7 +290,6 @@ def typical_section():
 
 
 def law_at(parameters, current):
-    import math
     law = parameters["law"]
     logs = [math.log(value) for value in law["ibias"]]
     target = math.log(current)
