@@ -27,7 +27,7 @@ xmn nn x s s sky130_fd_pr__nfet_01v8_lvt w=7 l=1.4 ad=2.03 as=2.03 pd=14.58 ps=1
 * w/l 32 keeps v_dsat near 0.1 V at 12 uA; 22.6/0.7 doubles the area of 16/0.5 for the mirror's
 * matching, at twice the gate capacitance on nn
 xpn nd nn vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* cascode of the sensing diode, same size as the one on the copy into z
+* cascode of the sensing diode, 4/0.5 as on the copy into z, short for little capacitance on nn and z, v_dsat 0.15 V at ss_cold and 50 uA
 * lvt cascodes on vps, because a pfet_01v8 cascode needs 1.4 V of v_sg at ss_cold and 50 uA
 xpnc nn vps nd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * copy for the sink at x; only the dc balance at vcm depends on it

@@ -11,7 +11,7 @@ xm2b d1 inn tail tail sky130_fd_pr__nfet_01v8_lvt w=7 l=1.4 ad=2.03 as=2.03 pd=1
 * load's matching, which sets a sixth of the gain's mismatch
 xp1a l1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp1b l1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* lvt cascodes, one size for both sides
+* lvt cascodes, one size for both sides, w/l 16 as the load's, v_dsat 0.15 V at ss_cold and 50 uA
 xp1c d1 vps l1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp2a l2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp2b l2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.3 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58

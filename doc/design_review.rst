@@ -91,8 +91,8 @@ corner.
      - The model bench also prints, with no row, the error of a prediction from the two reads
        with the stored tt parameters (typical_fp_error_pct).
      - Model bench (``signoff sim signoff/priphase.toml model``, extracted core): 2.4% at worst
-       with the same corner's parameters, and up to 31% (ss_hot, 2 uA) and 25% (ff_cold, 20 uA)
-       with the tt parameters. The datasheet states this under the tester's prediction.
+       with the same corner's parameters, and up to +31.6% (ss_hot, 50 uA) and -26.4% (ff_cold,
+       50 uA) with the tt parameters. The datasheet states this under the tester's prediction.
    * - R10
      - VCM on the positive input and the inverted output make a negative conductance at NO.
      - minor

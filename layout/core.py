@@ -193,6 +193,15 @@ def tap_strip(cell, x0, x1, y0, implant):
          LICON_SPACE)
 
 
+def draw_tracks(cell, tracks, vias, ports):
+    """Metal2 tracks spanning each net's vias, ports labelled at their left ends."""
+    for net, centre in tracks.items():
+        x0, x1 = min(vias[net]) - TRACK_MARGIN, max(vias[net]) + TRACK_MARGIN
+        rect(cell, MET2, x0, centre - TRACK_WIDTH / 2, x1, centre + TRACK_WIDTH / 2)
+        if net in ports:
+            label(cell, MET2, net, x0 + TRACK_MARGIN / 2, centre)
+
+
 def tap_metal(cell, x0, x1, y0):
     """metal1 on a stretch of tap strip"""
     y1 = y0 + RING_WIDTH
@@ -420,12 +429,7 @@ def bias_mirror(layout):
     rect(cell, NWELL, left - WELL_MARGIN, well_tap - WELL_MARGIN, right + WELL_MARGIN,
          vdd_tap + RING_WIDTH + WELL_MARGIN)
 
-    # channel tracks, ports labelled at their left ends
-    for net, centre in tracks.items():
-        x0, x1 = min(vias[net]) - TRACK_MARGIN, max(vias[net]) + TRACK_MARGIN
-        rect(cell, MET2, x0, centre - TRACK_WIDTH / 2, x1, centre + TRACK_WIDTH / 2)
-        if net in PORTS:
-            label(cell, MET2, net, x0 + TRACK_MARGIN / 2, centre)
+    draw_tracks(cell, tracks, vias, PORTS)
     return cell
 
 
@@ -584,12 +588,7 @@ def conveyor(layout):
     rect(cell, NWELL, tap_left - WELL_MARGIN, pfet_base - WELL_MARGIN,
          bar + RING_WIDTH + WELL_MARGIN, vdd_tap + RING_WIDTH + WELL_MARGIN)
 
-    # channel tracks, ports labelled at their left ends
-    for net, centre in tracks.items():
-        x0, x1 = min(vias[net]) - TRACK_MARGIN, max(vias[net]) + TRACK_MARGIN
-        rect(cell, MET2, x0, centre - TRACK_WIDTH / 2, x1, centre + TRACK_WIDTH / 2)
-        if net in CONVEYOR_PORTS:
-            label(cell, MET2, net, x0 + TRACK_MARGIN / 2, centre)
+    draw_tracks(cell, tracks, vias, CONVEYOR_PORTS)
     return cell
 
 

@@ -119,6 +119,8 @@ Drawn blocks extracted, buffer and test block schematic, from `make curves plots
 
 ![Output noise density at 20 uA](noise_density.png)
 
+THD against input amplitude at the 4 MHz bias is from `make records`, with the same view.
+
 ![THD against input amplitude at the 4 MHz bias](thd_amplitude.png)
 
 The long records (THD against amplitude and frequency, the spur against aggressor frequency and

@@ -87,8 +87,9 @@ and one row on the block alone, and each passes:
 The model rows compare model/section.py, whose parameters come from block runs at the same
 corner, with the whole section on transistors (model bench). With the tt parameters stored in
 model/typical_parameters.json, which is what a tester that does not know the corner has, the
-prediction from the two reads misses by up to 31% (ss_hot, 2 uA), because neither read sees the
-capacitor's spread or the temperature in the law from I(IMON) to gm. doc/datasheet.md gives the
+prediction from the two reads misses by up to +32% (ss_hot, 50 uA) and -26% (ff_cold, 50 uA),
+because neither read sees the capacitor's spread or the temperature in the law from I(IMON) to
+gm (model bench of `signoff run signoff/priphase.toml`, extracted core, a figure with no row). doc/datasheet.md gives the
 figures for every corner and bias.
 
 The section has no logic, so the specification's logic checks (a self-checking bench, a reset
