@@ -11,8 +11,13 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # the section at the typical corner, every bench, figures only
-sim:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off'; done
+# a missed row does not stop it, a bench that prints no figure does
+sim: layout
+	@status=0; for bench in $(BENCHES); do \
+	  out=$$(signoff sim $(CONFIG) $$bench --corner tt --samples 0 2>&1 | grep -v '^Not a sign-off'); \
+	  echo "$$out"; \
+	  echo "$$out" | grep -Eq "^$$bench tt[^:]*: [a-z_0-9]+=" || { echo "sim: bench $$bench printed no figure"; status=1; }; \
+	done; exit $$status
 
 # unit tests, then the whole sign-off on every configuration
 test: pytest signoff
@@ -44,11 +49,11 @@ blocks:
 
 THD_SPLIT := build/thd_split/thd_split.toml
 
-# distortion split by ideal stand-ins, extracted core and schematic, tt and ff_cold
+# distortion split by ideal stand-ins, extracted core and schematic, tt, ss_cold and ff_cold
 thd-split: layout
 	@mkdir -p build/thd_split
 	@printf '%s\n' 'include = "signoff/priphase.toml"' '[[bench]]' 'name = "thd_split"' 'deck = "benches/thd_split.sp"' 'post = "python3 -m model.thd_split"' > $(THD_SPLIT)
-	@for corner in tt ff_cold; do \
+	@for corner in tt ss_cold ff_cold; do \
 	  for netlist in extracted schematic; do \
 	    flag=; if [ $$netlist = schematic ]; then flag=--schematic; fi; \
 	    rm -rf build/thd_split/$${netlist}_$$corner; \

@@ -33,7 +33,7 @@ xconveyor vdd 0 y x z u q r fold vpc vps conveyor
 .control
 set num_threads=1
 
-save all @m.xconveyor.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xconveyor.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save all @m.xconveyor.xmf1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xconveyor.xmf1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 dc voffset -50m 50m 5m
 
 * points 9, 10 and 11 are y at vcm -5 mV, vcm and vcm +5 mV
@@ -51,7 +51,7 @@ let z_rest_ua = 1e6*z_current[10]
 let summing_rest_ua = 1e6*(z_current[10] + i(vsink)[10])
 print rx_ohm gx_us z_gain z_rest_ua summing_rest_ua
 
-let xmf_margin = @m.xconveyor.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xconveyor.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let xmf_margin = @m.xconveyor.xmf1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xconveyor.xmf1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let xmf_margin_mv = 1e3*vecmin(xmf_margin)
 print xmf_margin_mv
 .endc

@@ -1,4 +1,4 @@
-priphase conveyor alone, resistance of the x port against a step on y
+priphase conveyor alone, resistance from the input to the z current against a step on the input
 
 .param ibias=20u
 
@@ -20,11 +20,11 @@ ipsd vps 0 {ibias/4}
 voffset ysrc mid dc 0
 ry ysrc y 100
 
-* x to mid-supply through 10 Ohm, the meter reads the current out of x
-vx x xs 0
-rx xs mid 10
+* x to mid-supply through 10 Ohm
+rx x mid 10
 
 * z held at mid-supply, the summing-node sink takes its rest current
+* The meter is on z, because the input divider returns its own current through x.
 vz mid z 0
 isink z 0 {ibias}
 
@@ -34,8 +34,8 @@ xconveyor vdd 0 y x z u q r fold vpc vps conveyor
 set num_threads=1
 dc voffset -5m 5m 5m
 let delta_y = v(y)[2] - v(y)[0]
-let delta_x = i(vx)[2] - i(vx)[0]
-let rx_kohm = 1e-3*delta_y/delta_x
+let delta_z = i(vz)[2] - i(vz)[0]
+let rx_kohm = 1e-3*delta_y/delta_z
 print rx_kohm
 .endc
 .end

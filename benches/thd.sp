@@ -46,6 +46,13 @@ end
 let bias_ua = ib*1e6
 print bias_ua
 
+* rest offset of NO and device currents at rest, for the ratio of the x port's halves
+set width=1000
+op
+let no_offset_mv = 1e3*(v(xdut.no) - v(vcm))
+print no_offset_mv
+show m : vds vdsat id > show_rest.txt
+
 * 1 MHz transient, five periods, the last two read
 tran 1n 5u 0 1n
 wrdata tran.txt v(inp) v(out)

@@ -356,3 +356,86 @@ the note alone, with ideal reference currents, and found the cases below.
      - The follower keeps 2 x IBIAS as before the change, the load of 2 pF and 20 kOhm returns
        to VCM, and row stability, with that load, reads 13.6% at worst (stab bench, extracted
        core).
+
+Review of the scaled x port
+---------------------------
+
+The design note of the scaled x port (doc/, scaled x port) had three review passes, each with
+only the specification and that note and with small decks of its own on the kit. The first
+(V1 to V4) covers the divider and the doubled port, the second (W) the follower's cascode, and
+the third (X) the changes made after the first two.
+Figures in the dispositions are from ``signoff sim --schematic signoff/priphase.toml`` runs
+made while designing, unless they name the extracted core, which means ``signoff run`` on the
+cells committed with this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 55
+
+   * - Id
+     - Failing case
+     - Severity
+     - Disposition
+   * - V1
+     - The note gave the divider's pole at y as 0.02 dB at 20 MHz, but a delay in the 1/Rx
+       path raises the allpass gain by about 8.7 dB times omega_p tau. With the divider's pole
+       and the level-shift diodes now driving two gates each, the review estimates +0.26 dB at
+       tt and +0.31 dB at ff, -40 C, a 2% lower f90 at 6 MHz and -0.66 degrees at 2 MHz.
+     - serious
+     - Held. On the drawn core flat_max read 1.01 dB at ff_hot and 20 uA, over its row. A MIM
+       of 9.85 um a side (about 0.2 pF) across the upper leg of the divider now makes y lead a
+       little at 20 MHz, and flat_max reads 0.90 dB (extracted core). The level-shift diodes at
+       two units on a doubled u feed were tried as well and lowered the DC gain at ss_cold and
+       50 uA from -0.99 dB to -1.05 dB (ac bench, schematic), so they stay at one unit. The
+       model bench fits the x-port and z poles from the conveyor's own block run, which
+       includes the divider and the capacitor, and model_fp and model_phase stay met.
+   * - V2
+     - The loop (y follower and level-shift diodes) now refers to INP through 1/k, so its
+       noise power rises four times, and the note left it unchanged.
+     - minor
+     - Held. The noise bench reads 213 uVrms at tt and 251 uVrms at ff_hot, 20 uA, against 167
+       and 194 uVrms before (extracted core), under 300 uVrms. The divider's own share, summed
+       from the per-device output of the noise bench at tt in a one-off run during design, on
+       the schematic and with the .noise summary switched on, is 48.2 uVrms, so the poly
+       segments do make noise in .noise.
+   * - V3
+     - Half the signal at twice the rest current halves i_x / I_rest once, so the cubic term
+       falls by k^2, not k^2 / 2.
+     - minor
+     - Held. The distortion split reads the conveyor alone at 0.79% at ff_cold, of which 0.30%
+       third harmonic, against 1.61% and 1.47% before (``make thd-split``, extracted core).
+   * - V4
+     - Each segment's head is 8% of it and mismatches at 6.3% over the square root of its
+       width, so sigma(k)/k is 0.23%, not 0.19%.
+     - minor
+     - Held. 0.23% adds 0.002 in quadrature to dc_gain_sigma.
+   * - W1
+     - The sensing cascode that fed g needs its own V_SD and the sensing device's under VDD - g,
+       which is V_SG(pfet_01v8) - V_GS(xgr), 0.23 V at ff, 105 C, 1.98 V and 2 uA. With an
+       ideal bias the review's deck starves the g feed at ss, 105 C and 2 uA, and drives the
+       sensing device into triode at ss_cold and 50 uA.
+     - serious
+     - Held. On the drawn core the g-side cascode sat 78 mV into triode at ss_cold and 50 uA
+       and carried 4.0 uA of 12.5 uA, and the DC gain there read -1.36 dB (headroom and ac
+       benches). That cascode is gone: the second sensing device feeds g directly, at the
+       V_SD that g leaves it, 0.41 V at ss_cold and 50 uA. Covered by rest_offset and the ac
+       rows.
+   * - W2
+     - At ff_hot the follower's cascode runs in triode, and its drop grows with bias, 48 mV at
+       50 uA, where the note claimed a few millivolts.
+     - minor
+     - Held. The cascode xmfc sits at 1 mV of V_DS at ff_hot and 2 uA, so the headroom row,
+       which counts every device that carries current, reads -410 mV there. The follower
+       itself keeps 117 mV of V_DS - V_DSAT at ff_hot and 2 uA, against 130 mV before, and
+       448 mV at 50 uA (headroom bench tables at rest), and stab reads 13.6% at worst
+       (extracted core).
+   * - X1
+     - The diode's cascode sits at V_SG(pfet) - VDD/2 of V_DS, which has no room at ff, 105 C,
+       1.98 V and 2 uA (-0.13 V in the review's estimate), so xma's drain falls 0.13 to 0.20 V
+       under the others there and the halves' ratio would reach 1.03 to 1.05.
+     - serious
+     - Held in part. At ff_hot and the 4 MHz bias the halves' ratio reads 0.99 (thd bench,
+       extracted core), but at ff_hot and 2 uA both new cascodes run in triode and NO rests
+       12.5 mV high (rest bench), over the rest_offset row, which is listed. Longer sensing
+       devices would lower nn at ff_hot but take room from the sinking half at ss_cold, and
+       were not tried.

@@ -336,3 +336,95 @@ and the time constants came out at -16 ns and -560 ns. The model's phase then ne
 90 degrees and the bench stopped at that corner (``signoff sim signoff/priphase.toml model``,
 extracted core). Each pole is now fitted at the highest frequency up to 20 MHz where its phase
 is within 45 degrees, and the x-port pole at ss_hot and 2 uA comes out at 5.1 MHz.
+
+Doubled x port and the rest offset
+----------------------------------
+
+With the divider of ratio 0.5 and the x port at two units a half (doc/, scaled x port), the
+conveyor alone fell from 1.72% to 0.76% of THD at ff_cold and from 1.24% to 0.50% at ss_cold
+(thd_split bench, schematic). The whole section did not follow: 3.97% at ss_cold against
+3.54% before, because the doubled port also doubles the current by which its halves differ at
+rest, and NO rested at -15.6 mV there (rest bench -15.5 mV at 20 uA, over the rest_offset row).
+The halves differ because the follower's drain is the flipped follower's node q and the
+sinking half's drain is nn, 1.02 V and 0.25 V above s at ss_cold. Seven attempts at equal drain
+voltages were made, the first five on the schematic at the five corners.
+
+1. Cascodes on every loop device and x-port unit, gates on a for the lower group and on u for
+   the upper group, nfet_01v8_lvt 14/0.5. The drains came within 7 mV of each other, but only
+   40 to 56 mV above s, and NO still rested at -11.1 mV at ss_cold (operating point, 15.8 uA).
+2. The same cascodes at 40/0.35. The lower devices ran at 55 to 100 mV of V_DS, in triode, so
+   the x port's conductance fell: DC gain -1.75 dB at tt and THD 4.9% at tt and 11.4% at
+   ff_cold (ac and thd benches). Not taken.
+3. A cascode on the follower alone, its gate one V_GS above nn through an lvt diode that
+   carries half of the sensed current into nn (xgr and xmfc, 7/1.4). The follower loop rang
+   at about 71 MHz (rest bench at tt, 20 uA, q swinging from 1.00 to 1.33 V), and stab read
+   35% to 221%.
+4. The same at 2.5/0.5, bodies on VSS, which moves the pole at g well above the loop, with the
+   second sensing device feeding g through a cascode of its own. NO rested within 0.4 mV of
+   VCM at tt, ss_cold and ff_cold at the 4 MHz bias. On the drawn core the cascode into g sat
+   78 mV into triode at ss_cold and 50 uA and carried 4.0 of 12.5 uA, and the DC gain there
+   read -1.36 dB (headroom and ac benches), so that cascode was removed (design review, W1).
+5. The bodies of xgr and xmfc on nn, which lowers g by their body effect. At ff_hot and 2 uA
+   the section latched with NO 52.6 mV high and 10.8 dB of supply rejection. Not taken.
+6. Attempt 4 without the cascode into g. On the drawn core NO rested at 0.6 mV at tt,
+   0.2 mV at ss_cold and -0.6 mV at ff_cold at 20 uA, and THD fell to 1.27% at tt, 1.84% at
+   ss_cold and 2.29% at ff_cold (rest and thd benches, ``signoff run``). The halves still
+   differed: the sourcing half carried 0.91 of the sinking half at ss_cold (thd bench), because
+   the lower level-shift diode ran at one V_GS while the follower ran at nn's level, and the
+   small rest offset came from that error and the pair's own offset cancelling.
+7. Attempt 6 with the lower level-shift diode's drain held at nn's level by a third cascode on
+   g (xmac), which is the design. The halves' ratio reads 0.97 to 1.01 at the five corners at
+   the 4 MHz bias, THD 1.30% at tt, 1.83% at ss_cold, 0.80% at ss_hot, 2.42% at ff_cold and
+   1.03% at ff_hot, and supply rejection at 20 uA 37.0 dB at ss_cold (thd and psrr benches,
+   ``signoff run``, extracted core).
+
+Two costs remain. At ff_hot and 2 uA q sits below nn, the follower's cascode runs in triode and
+the follower's drain follows q, so NO rests 12.5 mV high there, over the rest_offset row by
+2.5 mV (9.8 mV at worst before, rest bench). Supply rejection follows VDD into the loop through
+g, which follows nn: with attempt 6 it fell at 20 uA from 43.7 dB to 32.7 dB at ss_cold, and
+with g held at its DC value through an ideal filter the same bench read 47 to 55 dB there, so
+the ripple on g is the path. With the diode's cascode of attempt 7 the lower devices see the
+same ripple, and the figure is 37.0 dB at 20 uA, met, and 22.7 dB at ss_hot and 50 uA, against
+27.9 dB before, still listed under the psrr row. A filter for g from a pfet_01v8 of 0.42/20
+and a 10/10 gate settled too slowly: the rest bench read up to 963 mV 18 us after the supply
+ramp. Filters of 50 to 200 kOhm with 2 to 5 pF (ideal elements, psrr bench) lowered supply
+rejection at 20 uA further, to 24 to 32 dB, because the delayed ripple on the follower's drain
+no longer cancels the ripple on nn. The rows rest_offset and psrr are listed.
+
+Pair fingers against the x port's
+---------------------------------
+
+On the drawn core the DC gain at ss_cold and 50 uA read -1.36 dB where the schematic read
+-0.99 dB (ac bench). The conveyor draws every 7/1.4 unit as two 3.5 um fingers and the
+transconductor drew its pair as one 7 um finger a device, and the kit's models bin 3.5 um and
+7 um apart, so the x port's conductance came out 4.6% under the schematic's at that corner
+(model bench parameters, 315.6 against 330.9 uS). The pair is now drawn as two 3.5 um fingers
+a unit too, and both cell files give the fingers' own width. The schematic with the conveyor's
+fingers alone reproduced the extracted -1.34 dB, and with both at 3.5 um it reads -1.12 dB
+(ac bench, schematic). The extracted core now reads -1.13 dB there.
+
+Gain at the ends of the tuning range
+------------------------------------
+
+The project row flat_ends (gain from the source to OUT within +-1.0 dB from 10 kHz to 20 MHz
+at 2 and 50 uA, every corner) read -1.22 dB at ss_cold and 50 uA, -1.04 dB at ss_hot and
+50 uA and -0.92 dB at 20 MHz at ff_hot and 2 uA before the scaled x port (ac bench, extracted
+core). Five attempts were made, each read on the extracted core unless named.
+
+1. The divider halves the swing on y and u, which returns room to the u feed. The DC gain at
+   ss_cold and 50 uA read -1.36 dB, with the pair and the x port in different finger widths
+   (previous entry).
+2. The speed-up capacitor across the divider's upper leg. It lowers the peak at 20 MHz (flat_max
+   from 1.01 to 0.90 dB at ff_hot and 20 uA) and leaves the DC gain alone.
+3. The level-shift diodes at two units on a doubled u feed, which stiffens u for the four
+   x-port gates. The DC gain at ss_cold and 50 uA fell from -0.99 dB to -1.05 dB (ac bench,
+   schematic), because the doubled feed runs at the same density and has no more room. Not
+   taken.
+4. The pair at the x port's finger width (previous entry): -1.13 dB at ss_cold and 50 uA.
+5. The cascode on the lower level-shift diode (design failures, doubled x port, attempt 7),
+   which balances the halves: -0.98 dB at ss_cold and 50 uA and -0.92 dB at ss_hot and 50 uA.
+
+The 50 uA end is met. At the 2 uA end the gain reads -1.02 dB at 19 MHz at ff_hot, against
+-0.92 dB before. There f90 is 0.68 MHz, so at 20 MHz the signal passes through C. The
+doubled copies and cascodes on NO and the buffer's own pole at 2 uA are the likely causes, but
+the roll-off was not split, and the row is listed with -1.02 dB.

@@ -2,14 +2,15 @@ Distortion split
 ================
 
 The thd row (50 mV peak at 1 MHz on INP, IBIAS set for a 90 degree frequency of 4 MHz, at most
-1.5%) is missed on the extracted core at every corner but ss_hot and ff_hot in
-``signoff run signoff/priphase.toml``. This section splits the distortion of the section between
-the conveyor, the transconductor and the buffer at tt and at ff_cold, the worst corner. One
-block at a time is replaced by an ideal linear stand-in of the same small-signal value at the
-operating point of the whole section. The stand-ins exist only in the diagnostic testbench
-benches/thd_split.sp and are not part of the design, so no figure below is a sign-off figure.
-The results on this page are from one run of ``make thd-split`` on the cells of commit cac25d7,
-and each table names the netlist it was taken from.
+1.5%) is missed on the extracted core at ss_cold and ff_cold in
+``signoff run signoff/priphase.toml``. This page splits the distortion of the section between
+the conveyor, the transconductor and the buffer. One block at a time is replaced by an ideal
+linear stand-in of the same small-signal value at the operating point of the whole section.
+The stand-ins exist only in the diagnostic testbench benches/thd_split.sp and are not part of
+the design, so no figure below is a sign-off figure. The results under "Results" and "What
+sets the distortion" are from one run of ``make thd-split`` on the cells of commit cac25d7, at
+tt and ff_cold, before the scaled x port. The section "Split at the scaled x port" gives the
+present cells at tt, ss_cold and ff_cold. Each table names the netlist it was taken from.
 
 Method
 ------
@@ -186,11 +187,94 @@ case and of the shifted ideal-conveyor case come within 11% of those of the whol
 the schematic), so the shares above can be read as independent. The sum falls short of the whole
 section, by at most 5% at tt and by 9 to 12% at ff_cold on either netlist.
 
+Split at the scaled x port
+--------------------------
+
+The conveyor now takes y from a divider of ratio 0.5 and runs its x port at two units a half,
+and the follower, the sinking half and the lower level-shift diode run at one drain voltage
+(doc/, scaled x port). The tables below are from one run of ``make thd-split`` on the cells
+committed with this page, at tt, ss_cold and ff_cold, each case at the 4 MHz bias of the whole
+section. The figures before the change are from the same bench on the schematic of the cells
+of commit b7dc152. Harmonics are read at NO, as THD / HD2 / HD3 in percent.
+
+.. list-table:: Extracted core
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Case
+     - tt, 15.96 uA
+     - ss_cold, 15.82 uA
+     - ff_cold, 11.44 uA
+   * - whole
+     - 1.30 / 0.50 / 1.20
+     - 1.83 / 0.64 / 1.71
+     - 2.42 / 1.02 / 2.19
+   * - conveyor alone (ideal gm)
+     - 0.48 / 0.46 / 0.14
+     - 0.56 / 0.52 / 0.19
+     - 0.79 / 0.72 / 0.30
+   * - pair alone (ideal conveyor)
+     - 1.12 / 0.16 / 1.11
+     - 1.64 / 0.37 / 1.60
+     - 1.98 / 0.25 / 1.96
+   * - rest offset of NO, whole and ideal gm (mV)
+     - -0.7, +0.9
+     - -3.4, +0.8
+     - -2.2, -0.6
+
+.. list-table:: Schematic, before and after
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_cold
+   * - whole, before
+     - 1.92 / 1.07 / 1.59
+     - 3.54 / 2.66 / 2.33
+     - 3.71 / 1.94 / 3.15
+   * - whole, after
+     - 1.33 / 0.52 / 1.22
+     - 1.87 / 0.69 / 1.74
+     - 2.51 / 1.15 / 2.22
+   * - conveyor alone, before
+     - 0.87 / 0.43 / 0.76
+     - 1.24 / 0.64 / 1.07
+     - 1.72 / 0.64 / 1.59
+   * - conveyor alone, after
+     - 0.44 / 0.41 / 0.15
+     - 0.50 / 0.46 / 0.19
+     - 0.72 / 0.64 / 0.31
+   * - pair alone, before
+     - 1.19 / 0.17 / 1.18
+     - 1.71 / 0.36 / 1.67
+     - 2.11 / 0.28 / 2.09
+   * - pair alone, after
+     - 1.15 / 0.17 / 1.14
+     - 1.67 / 0.37 / 1.63
+     - 2.02 / 0.27 / 2.00
+   * - rest offset of NO, whole, before and after (mV)
+     - -4.4, -1.4
+     - -10.1, -4.1
+     - -4.4, -2.9
+
+The conveyor's third harmonic fell by four to five times, as half the signal at twice the rest
+current predicts, and its rest offset with an ideal transconductor is now under 1 mV on the
+extracted core, because its halves carry the same current at rest (ratio 0.98 to 1.01 at these
+corners, thd bench). Alone it is under 0.6% at tt and ss_cold and 0.79% at ff_cold, almost all
+second harmonic, which the balance at rest does not remove. The pair alone is unchanged and is
+now the larger share everywhere, mostly third harmonic. Most of the whole section's rest
+offset is now the pair's own (-4.4 mV at ss_cold with an ideal conveyor), because the pair's
+two sides run at different drain voltages. Scaling the pair's input, which is not built yet,
+addresses both.
+
 Running it
 ----------
 
 ``make thd-split`` writes a configuration build/thd_split/thd_split.toml that includes
-signoff/priphase.toml and adds the bench thd_split, then runs, for each of tt and ff_cold,
+signoff/priphase.toml and adds the bench thd_split, then runs, for each of tt, ss_cold and
+ff_cold,
 
 ::
 

@@ -11,6 +11,8 @@ POLY = (66, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
+RPM = (86, 20)
+POLY_RESISTOR = (66, 13)
 LVTN = (125, 44)
 LICON = (66, 44)
 LI = (67, 20)
@@ -18,6 +20,7 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
@@ -477,36 +480,206 @@ def riser(row, centre, y, net):
 
 
 # lvt nfet units 7/1.4 as two fingers, each body group in its own hole, left to right
-# (body, [(drain, gate)]), xmb | xma xmf xmn | xmu | xls
+# (body, [(drain, gate)]), xmn xmf xmn xma | xmb | xmu xmu | xls
 LOOP_WIDTH = 3.5
 LOOP_LENGTH = 1.4
-HOLES = [("a", [("u", "u")]), ("s", [("a", "a"), ("q", "y"), ("nn", "x")]),
-         ("x", [("fold", "u")]), ("r", [("vdd", "q")])]
+HOLES = [("s", [("nn", "x"), ("fd", "y"), ("nn", "x"), ("ma", "a")]), ("a", [("u", "u")]),
+         ("x", [("fold", "u"), ("fold", "u")]), ("r", [("vdd", "q")])]
 
-# nfets on the substrate (width, length, nets, gates): xdd and xmd, xmsh, xcq
-SUBSTRATE = [(4.0, 1.0, ["dd", "vss", "x"], ["dd", "dd"]),
+# nfets on the substrate (width, length, nets, gates): xdd and xmd, xmsh, xcq, and after them the
+# lvt cascode gate xgr and the cascodes xmfc and xmac
+SUBSTRATE = [(4.0, 1.0, ["dd", "vss", "x", "vss", "dd"], ["dd"] * 4),
              (4.0, 1.0, ["vss", "s", "vss", "s", "vss"], ["r"] * 4),
              (2.0, 2.0, ["vss", "vss"], ["q"])]
+SUBSTRATE_LVT = [(2.5, 0.5, ["nn", "g"], ["g"]), (2.5, 0.5, ["fd", "q"], ["g"]),
+                 (2.5, 0.5, ["ma", "a"], ["g"])]
 SUBSTRATE_WIDTH = 4.0
 
 # sensing diode and its copies as 2.825/0.7 fingers in common centroid, lvt pfets 2/0.5
-MIRROR_ORDER = ["nd", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "nd"]
+# The fingers on g sit at the ends and in the middle, where no nfet strap to nn lies at the same x.
+MIRROR_ORDER = ["g", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "g",
+                "g", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "g"]
 MIRROR_WIDTH = 2.825
 MIRROR_LENGTH = 0.7
-SENSE_CASCODES = [["nd", "nn", "nd"], ["zc", "z", "zc"]]
+SENSE_CASCODE = ["nd", "nn", "nd"]
+COPY_CASCODE = ["zc", "z", "zc", "z", "zc"]
 FOLD = ["fold", "z", "fold", "z", "fold", "z", "fold", "z", "fold"]
 PFET_WIDTH = 2.0
 PFET_LENGTH = 0.5
-# The pfets end this far short of the vdd bar, which puts the drain via of xmn on the nn track
-# midway between two gate vias of the mirror. Half a micron either way merges it with one of them.
-PFET_BAR_GAP = 2.12
+# The pfets end this far short of the vdd bar, which puts one of the drain vias of the two
+# sinking units on the nn track onto a gate via of the mirror and the other 0.44 um from the
+# nearest one. Most other offsets bring two vias closer than the via or metal1 spacing allows.
+PFET_BAR_GAP = 1.87
 
 # channel tracks from the nfet side up: nfet nets, shared nets, pfet nets
 # An nfet strap to a shared track would short to a pfet strap at the same x that reaches a
-# lower shared track, so the pfets stay clear of xdd and xmd, and xpc clear of xmn.
-CONVEYOR_TRACKS = ["vdd", "r", "q", "y", "s", "a", "u", "x", "fold", "nn", "dd", "nd", "zc", "z",
-                   "vps", "vpc"]
-CONVEYOR_PORTS = ["y", "x", "z", "u", "q", "r", "fold", "vpc", "vps"]
+# lower shared track, so the mirror stays clear of xdd and xmd, and the sensing cascode clear of
+# xgr and xmn.
+CONVEYOR_TRACKS = ["vdd", "r", "q", "fd", "ma", "y", "s", "a", "u", "x", "fold", "g", "nn", "dd",
+                   "nd", "zc", "z", "vps", "vpc"]
+CONVEYOR_PORTS = ["x", "z", "u", "q", "r", "fold", "vpc", "vps"]
+
+# divider segments of res_high_po_1p41
+# The resistor marker spans l from slot to slot. Magic trims 0.08 um off each end of it and adds
+# the 0.16 um back in the device line.
+SEGMENT_WIDTH = 1.41
+SEGMENT_LENGTH = 10.6
+SEGMENT_SPACE = 0.48
+HEAD_LENGTH = 2.16
+SLOT_WIDTH = 0.19
+SLOT_LENGTH = 2.0
+SLOT_OFFSETS = (0.255, 0.965)
+# Li and metal1 reach this far into the body, as in the kit's PCell.
+HEAD_OVERLAP = 0.08
+HEAD_CUT_MARGIN = 0.08
+RPM_MARGIN = 0.2
+RESISTOR_NPC_MARGIN = 0.095
+LINK_WIDTH = 0.3
+LINK_SPACE = 0.14
+DIVIDER_CLEARANCE = 0.6
+DIVIDER_GAP = 1.0
+EXIT_INSET = 0.2
+
+# segments from the top down as (left head, right head), xrt and xrb in common centroid
+# (t b b t t b b t) between two dummies
+# The dummies are whole resistors with both heads on the ring, so LVS drops them as shorted.
+DIVIDER = [("vss", "vss"), ("d1", "inp"), ("e3", "x"), ("e3", "e2"), ("d1", "d2"), ("d3", "d2"),
+           ("e1", "e2"), ("e1", "y"), ("d3", "y"), ("vss", "vss")]
+DIVIDER_EXITS = ["inp", "x", "y"]
+
+# speed-up capacitor over the divider, bottom plate on inp, top plate on y
+COMPENSATION_SIDE = 9.85
+VIA2_SIZE = 0.2
+# metal2 and metal3 around a via2, metal3 and metal4 around a via3
+VIA2_ENCLOSURE = 0.085
+VIA3_ENCLOSURE = 0.09
+DROP_INSET = 0.5
+# half the side of the metal3 island under the y drop, for metal3's least area
+ISLAND_HALF = 0.25
+
+
+def links(heads):
+    """(net, first, last, level) for each net on one side of the divider, level 0 for neighbours"""
+    spans = {}
+    for index, net in enumerate(heads):
+        first, _ = spans.get(net, (index, index))
+        spans[net] = (first, index)
+    found = []
+    for net, (first, last) in sorted(spans.items(), key=lambda item: item[1][1] - item[1][0]):
+        if last - first == 1:
+            found.append((net, first, last, 0))
+        elif last > first:
+            inner = [level for _, low, high, level in found if first < low and high < last]
+            found.append((net, first, last, max(inner, default=0) + 1))
+    return found
+
+
+def divider(cell, right, top, tracks, vias):
+    """resistor segments in a tap ring with (right, top) its outer corner, returns its outer bottom"""
+    pitch = SEGMENT_WIDTH + SEGMENT_SPACE
+    inner_right, inner_top = right - RING_WIDTH, top - RING_WIDTH
+    head_right = inner_right - DIVIDER_CLEARANCE
+    body_right = head_right - HEAD_LENGTH
+    body_left = body_right - SEGMENT_LENGTH
+    head_left = body_left - HEAD_LENGTH
+    first = inner_top - DIVIDER_CLEARANCE
+    last = first - len(DIVIDER) * pitch + SEGMENT_SPACE
+    inner_left, inner_bottom = head_left - DIVIDER_CLEARANCE, last - DIVIDER_CLEARANCE
+
+    def segment(index):
+        return first - index * pitch - SEGMENT_WIDTH, first - index * pitch
+
+    # segments and heads
+    pads = ((head_left, body_left + HEAD_OVERLAP), (body_right - HEAD_OVERLAP, head_right))
+    for index in range(len(DIVIDER)):
+        y0, y1 = segment(index)
+        rect(cell, POLY, head_left, y0, head_right, y1)
+        rect(cell, POLY_RESISTOR, body_left, y0, body_right, y1)
+        for start in (body_left - SLOT_LENGTH, body_right):
+            for offset in SLOT_OFFSETS:
+                rect(cell, LICON, start, y0 + offset, start + SLOT_LENGTH, y0 + offset + SLOT_WIDTH)
+        for x0, x1 in pads:
+            rect(cell, LI, x0, y0, x1, y1)
+            rect(cell, MET1, x0, y0, x1, y1)
+            cuts(cell, MCON, x0 + HEAD_CUT_MARGIN, y0 + HEAD_CUT_MARGIN, x1 - HEAD_CUT_MARGIN,
+                 y1 - HEAD_CUT_MARGIN, MCON_SIZE, MCON_SPACE)
+    rect(cell, RPM, head_left - RPM_MARGIN, last - RPM_MARGIN, head_right + RPM_MARGIN,
+         first + RPM_MARGIN)
+    rect(cell, NPC, head_left - RESISTOR_NPC_MARGIN, last - RESISTOR_NPC_MARGIN,
+         head_right + RESISTOR_NPC_MARGIN, first + RESISTOR_NPC_MARGIN)
+    rect(cell, PSDM, inner_left, inner_bottom, inner_right, inner_top)
+    substrate_ring(cell, inner_left, inner_bottom, inner_right, inner_top, "vss")
+
+    # metal1 links between heads, bridges for neighbours and bars outside the heads for the rest
+    for side, (outer, step) in enumerate(((head_left, -1), (head_right, 1))):
+        x0, x1 = pads[side]
+        for net, low, high, level in links([nets[side] for nets in DIVIDER]):
+            if net == "vss":
+                continue
+            y0, y1 = segment(high)[0], segment(low)[1]
+            if level == 0:
+                rect(cell, MET1, x0, y0, x1, y1)
+                continue
+            near = outer + step * (LINK_SPACE + (level - 1) * (LINK_WIDTH + LINK_SPACE))
+            far = near + step * LINK_WIDTH
+            rect(cell, MET1, min(near, far), y0, max(near, far), y1)
+            for index in (low, high):
+                y0, y1 = segment(index)
+                rect(cell, MET1, min(outer, far), y0, max(outer, far), y1)
+
+    # dummies tied to the ring
+    for index, nets in enumerate(DIVIDER):
+        if nets[0] == "vss":
+            y0, y1 = segment(index)
+            edge = inner_top if index == 0 else inner_bottom
+            for x0, x1 in pads:
+                rect(cell, MET1, x0, min(y0, edge), x1, max(y1, edge))
+
+    # inp, x and y on metal2 across the ring, x and y down a column to their tracks
+    column = right + DIVIDER_GAP / 2
+    exits = {}
+    for net in DIVIDER_EXITS:
+        rows = [segment(index) for index, nets in enumerate(DIVIDER) if nets[1] == net]
+        centre = (min(row[0] for row in rows) + max(row[1] for row in rows)) / 2
+        via = head_right - EXIT_INSET - VIA_SIZE / 2
+        rect(cell, VIA, via - VIA_SIZE / 2, centre - VIA_SIZE / 2, via + VIA_SIZE / 2,
+             centre + VIA_SIZE / 2)
+        end = right if net not in tracks else column + TRACK_WIDTH / 2
+        rect(cell, MET2, via - VIA_SIZE / 2 - VIA_END, centre - TRACK_WIDTH / 2, end,
+             centre + TRACK_WIDTH / 2)
+        if net in tracks:
+            track = tracks[net]
+            rect(cell, MET2, column - TRACK_WIDTH / 2, min(centre, track) - TRACK_WIDTH / 2,
+                 column + TRACK_WIDTH / 2, max(centre, track) + TRACK_WIDTH / 2)
+            vias.setdefault(net, []).append(column)
+        else:
+            label(cell, MET2, net, right - TRACK_MARGIN / 2, centre)
+        exits[net] = centre
+
+    # speed-up capacitor, its plates dropped onto the inp and y exits near the ring's edge
+    drop = right - DROP_INSET
+    cap_left = body_left
+    cap_top = segment(1)[1]
+    cap = (cap_left, cap_top - COMPENSATION_SIDE, cap_left + COMPENSATION_SIDE, cap_top)
+    rect(cell, CAPM, *cap)
+    stripe = (cap[0] + cap[2]) / 2
+    cuts(cell, VIA3, stripe - VIA3_SIZE / 2, cap[1] + VIA3_MARGIN, stripe + VIA3_SIZE / 2,
+         cap[3] - VIA3_MARGIN, VIA3_SIZE, VIA3_SPACE)
+    plate = MIM_BOTTOM_MARGIN
+    rect(cell, MET3, cap[0] - plate, cap[1] - plate, drop + VIA2_SIZE / 2 + VIA2_ENCLOSURE,
+         max(cap[3] + plate, exits["inp"] + VIA2_SIZE / 2 + VIA2_ENCLOSURE))
+    for net in ("inp", "y"):
+        centre = exits[net]
+        rect(cell, VIA2, drop - VIA2_SIZE / 2, centre - VIA2_SIZE / 2, drop + VIA2_SIZE / 2,
+             centre + VIA2_SIZE / 2)
+    island = ISLAND_HALF
+    low = exits["y"]
+    rect(cell, MET3, drop - island, low - island, drop + island, low + island)
+    rect(cell, VIA3, drop - VIA3_SIZE / 2, low - VIA3_SIZE / 2, drop + VIA3_SIZE / 2,
+         low + VIA3_SIZE / 2)
+    rect(cell, MET4, stripe - STRIPE_WIDTH / 2, low - island, stripe + STRIPE_WIDTH / 2, cap[3])
+    rect(cell, MET4, stripe - STRIPE_WIDTH / 2, low - island, drop + island, low + island)
+    return inner_bottom - RING_WIDTH
 
 
 def conveyor(layout):
@@ -529,8 +702,14 @@ def conveyor(layout):
     for width, length, nets, gates in SUBSTRATE:
         islands.append(substrate.island(x, width, length, nets, gates))
         x = islands[-1][2] + ISLAND_GAP
+    lvt = []
+    for width, length, nets, gates in SUBSTRATE_LVT:
+        lvt.append(substrate.island(x, width, length, nets, gates))
+        x = lvt[-1][2] + ISLAND_GAP
+    islands += lvt
     substrate_right = islands[-1][2]
     cover(cell, NSDM, islands, IMPLANT_MARGIN)
+    cover(cell, LVTN, lvt, LVTN_MARGIN)
     tap_strip(cell, 0, substrate_right, vss_tap, PSDM)
     tap_metal(cell, 0, substrate_right, vss_tap)
     label(cell, MET1, "vss", substrate_right / 2, vss_tap + RING_WIDTH / 2)
@@ -564,22 +743,22 @@ def conveyor(layout):
     tap_metal(cell, holes[0][0], bar + RING_WIDTH, ring_tap)
     rect(cell, MET1, bar, ring_tap, bar + RING_WIDTH, vdd_tap + RING_WIDTH)
 
-    # pfets, right-aligned against the bar
+    # pfets, right-aligned against the bar, the sensing cascode left of the mirror
     pfet = Row(cell, pfet_base, -1, "vdd", vdd_tap + RING_WIDTH / 2, tracks, vias)
     riser(pfet, bar + RING_WIDTH / 2, tracks["vdd"], "vdd")
     nets, gates = units(MIRROR_ORDER, "vdd", "nn", "vdd", 2)
-    fingers = [len(nets) - 1 for nets in SENSE_CASCODES] + [len(FOLD) - 1]
+    fingers = [len(SENSE_CASCODE) - 1, len(COPY_CASCODE) - 1, len(FOLD) - 1]
     length = span(MIRROR_LENGTH, len(gates)) + sum(
-        span(PFET_LENGTH, count) for count in fingers) + 3.5 * ISLAND_GAP
+        span(PFET_LENGTH, count) for count in fingers) + 4 * ISLAND_GAP
     pfet_left = snap(bar - PFET_BAR_GAP - length)
-    mirror = pfet.island(pfet_left, MIRROR_WIDTH, MIRROR_LENGTH, nets, gates)
-    lvt = []
-    x = mirror[2] + 1.5 * ISLAND_GAP
-    for nets in SENSE_CASCODES:
-        lvt.append(pfet.island(x, PFET_WIDTH, PFET_LENGTH, nets, ["vps"] * (len(nets) - 1)))
-        x = lvt[-1][2] + ISLAND_GAP
-    lvt.append(pfet.island(x, PFET_WIDTH, PFET_LENGTH, FOLD, ["vpc"] * (len(FOLD) - 1)))
-    cover(cell, PSDM, [mirror] + lvt, IMPLANT_MARGIN)
+    sense = pfet.island(pfet_left, PFET_WIDTH, PFET_LENGTH, SENSE_CASCODE, ["vps"] * fingers[0])
+    mirror = pfet.island(sense[2] + 1.5 * ISLAND_GAP, MIRROR_WIDTH, MIRROR_LENGTH, nets, gates)
+    lvt = [pfet.island(mirror[2] + 1.5 * ISLAND_GAP, PFET_WIDTH, PFET_LENGTH, COPY_CASCODE,
+                       ["vps"] * fingers[1])]
+    lvt.append(pfet.island(lvt[-1][2] + ISLAND_GAP, PFET_WIDTH, PFET_LENGTH, FOLD,
+                           ["vpc"] * fingers[2]))
+    cover(cell, PSDM, [sense, mirror] + lvt, IMPLANT_MARGIN)
+    cover(cell, LVTN, [sense], LVTN_MARGIN)
     cover(cell, LVTN, lvt, LVTN_MARGIN)
     tap_left = pfet_left - TIE_CLEARANCE
     tap_strip(cell, tap_left, bar + RING_WIDTH, vdd_tap, NSDM)
@@ -587,6 +766,13 @@ def conveyor(layout):
     label(cell, MET1, "vdd", (tap_left + bar) / 2, vdd_tap + RING_WIDTH / 2)
     rect(cell, NWELL, tap_left - WELL_MARGIN, pfet_base - WELL_MARGIN,
          bar + RING_WIDTH + WELL_MARGIN, vdd_tap + RING_WIDTH + WELL_MARGIN)
+
+    # divider left of the substrate row, level with the top of the pfet well, its ring on metal1
+    # down to the substrate row's tap
+    top = vdd_tap + RING_WIDTH + WELL_MARGIN
+    bottom = divider(cell, -DIVIDER_GAP, top, tracks, vias)
+    rect(cell, MET1, -DIVIDER_GAP - RING_WIDTH, vss_tap, -DIVIDER_GAP, bottom)
+    rect(cell, MET1, -DIVIDER_GAP - RING_WIDTH, vss_tap, 0, vss_tap + RING_WIDTH)
 
     draw_tracks(cell, tracks, vias, CONVEYOR_PORTS)
     return cell
@@ -596,8 +782,9 @@ def conveyor(layout):
 DNWELL_ENCLOSURE = 1.03
 RING_OVERLAP = 0.4
 
-# pair 7/1.4, load 11.3/0.7 and its cascodes 8/0.5, one finger a device
-PAIR_WIDTH = 7.0
+# pair units 7/1.4 as two 3.5 um fingers like the conveyor's, load 11.3/0.7 and its cascodes
+# 8/0.5 one finger a device
+PAIR_WIDTH = 3.5
 PAIR_LENGTH = 1.4
 LOAD_WIDTH = 11.3
 LOAD_LENGTH = 0.7
@@ -606,9 +793,9 @@ LOAD_CASCODE_LENGTH = 0.5
 DUMMY_GAP = 0.3
 CASCODE_GAP = 1.0
 
-# pair as A B B A, load as 1 2 2 1, so both sides share each row's centroid
-PAIR_NETS = ["out", "tail", "d1", "tail", "out"]
-PAIR_GATES = ["inp", "inn", "inn", "inp"]
+# pair as A B B A A B B A, load as 1 2 2 1, so both sides share each row's centroid
+PAIR_NETS = ["out", "tail", "d1", "tail", "out", "tail", "d1", "tail", "out"]
+PAIR_GATES = ["inp", "inn", "inn", "inp", "inp", "inn", "inn", "inp"]
 LOAD_NETS = ["l1", "vdd", "l2", "vdd", "l1"]
 LOAD_GATES = ["d1"] * 4
 LOAD_CASCODES = [(["d1", "l1"], ["vps"]), (["l2", "out"], ["vps"])]

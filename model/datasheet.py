@@ -275,7 +275,7 @@ def reads_table(models):
 def typical_section():
     stored = json.loads(TYPICAL.read_text())
     lines = ["| Parameter at tt | 2 uA | 20 uA | 50 uA |", "|---|---|---|---|"]
-    rows = [("gm (uS)", "gm", 1e6), ("Rx (kOhm)", "rx", 1e-3), ("z mirror, i_z/i_x", "mirror", 1),
+    rows = [("gm (uS)", "gm", 1e6), ("Rx at x (kOhm)", "rx", 1e-3), ("z current over x current", "mirror", 1),
             ("C (pF)", "c", 1e12), ("g_NO (uS)", "g_no", 1e6), ("C_NO (fF)", "c_no", 1e15),
             ("C_NC (fF)", "c_nc", 1e15), ("series gate (Ohm)", "r_gate", 1), ("A_buf", "a_buf", 1),
             ("buffer pole (MHz)", "tau_buf", None), ("x-port pole (MHz)", "tau_x", None),
@@ -286,6 +286,9 @@ def typical_section():
             value = stored["biases"][bias][key]
             cells.append(f"{1e-6 / (2 * math.pi * value):.3g}" if scale is None else f"{value * scale:.4g}")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines += ["", "The current at x includes the divider's own current from INP to VCM, so Rx at x and",
+              "the ratio of the z current to it are read together: their quotient is the resistance",
+              "that sets the z current. A negative pole is a lead."]
     law = stored["law"]
     return ("\n".join(lines), " | ".join(f"{current * 1e6:g}" for current in law["ibias"]),
             "---|" * len(law["ibias"]), " | ".join(f"{gm * 1e6:.3g}" for gm in law["gm"]))

@@ -162,20 +162,15 @@ def phase_from_crossings(t, vin, vout, freq, periods):
 
 def thd_pct(t, v, f0, periods, nharm=9):
     """100 * sqrt(sum of harmonics 2..nharm squared) / fundamental, over the last `periods` periods."""
-    t, v, f0, periods = _periodic_inputs(t, v, f0, periods)
-    nharm = _count("nharm", nharm)
-    if nharm < 2:
-        raise ValueError("nharm must be at least 2")
-
-    span = periods / f0
-    points = _points_in_window(t, span)
-    if points < 4 * nharm * periods:
-        raise ValueError(f"{points} time points over {periods} periods are too few for {nharm} harmonics")
-
-    lines = _line_amplitudes(t, v, span, periods * max(1024, 8 * nharm))
-    fundamental = _fundamental(lines, periods)
+    lines, fundamental, periods = _harmonic_lines(t, v, f0, periods, nharm, "nharm")
     harmonics = lines[2 * periods : nharm * periods + 1 : periods]
     return float(100 * math.sqrt(np.sum(harmonics**2)) / fundamental)
+
+
+def harmonic_pct(t, v, f0, periods, order):
+    """100 * line at order x f0 / fundamental, over the last `periods` periods."""
+    lines, fundamental, periods = _harmonic_lines(t, v, f0, periods, order, "order")
+    return float(100 * lines[order * periods] / fundamental)
 
 
 def spur_dbc(t, v, f0, f_aggressor, periods):
@@ -210,6 +205,22 @@ def spur_dbc(t, v, f0, f_aggressor, periods):
     }
     candidates = [line for line in candidates if 0 < line < nyquist_bin and line != periods]
     return float(20 * math.log10(max(lines[line] for line in candidates) / fundamental))
+
+
+def _harmonic_lines(t, v, f0, periods, highest, name):
+    """Line amplitudes over the last `periods` periods, resolved up to harmonic `highest`."""
+    t, v, f0, periods = _periodic_inputs(t, v, f0, periods)
+    highest = _count(name, highest)
+    if highest < 2:
+        raise ValueError(f"{name} must be at least 2")
+
+    span = periods / f0
+    points = _points_in_window(t, span)
+    if points < 4 * highest * periods:
+        raise ValueError(f"{points} time points over {periods} periods are too few for harmonic {highest}")
+
+    lines = _line_amplitudes(t, v, span, periods * max(1024, 8 * highest))
+    return lines, _fundamental(lines, periods), periods
 
 
 def _periodic_inputs(t, v, f0, periods):
@@ -390,3 +401,60 @@ def least_margin(devices, skip=(), least_current=10e-9):
     if not rows:
         raise ValueError("no device carries current outside the skipped ones")
     return min(rows)
+
+
+def subckt_devices(text, name):
+    """(instance, drain, gate, source) of every X line in .subckt name, lower case."""
+    devices, inside = [], False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            continue
+        if words[0] == ".ends":
+            if inside:
+                break
+            continue
+        if inside and words[0].startswith("x") and len(words) >= 5:
+            devices.append(tuple(words[:4]))
+    if not devices:
+        raise ValueError(f"no devices in .subckt {name}")
+    return devices
+
+
+def halves_ratio(devices, netlist, prefix="m.xdut.xconveyor.", subckt="conveyor"):
+    """Rest current of the x port's sourcing half over its sinking half.
+
+    The sourcing half is every device with its gate on u between fold and x, the sinking half
+    every device with its gate on x between nn and s, either way round as extraction may swap
+    drain and source. Currents come from a 'show m' table, whose device names ngspice cuts short.
+    """
+    halves = {"sourcing": ("u", {"fold", "x"}), "sinking": ("x", {"nn", "s"})}
+    members = {half: [] for half in halves}
+    for instance, drain, gate, source in subckt_devices(netlist, subckt):
+        for half, (pin, ends) in halves.items():
+            if gate == pin and {drain, source} == ends:
+                members[half].append(prefix + instance + ".")
+    for half, names in members.items():
+        if not names:
+            raise ValueError(f"no {half} device in .subckt {subckt}")
+
+    currents = {half: 0.0 for half in halves}
+    found = {half: 0 for half in halves}
+    for shown, _vds, _vdsat, current in devices:
+        shown = shown.lower()
+        hits = {half for half, names in members.items()
+                for full in names if full.startswith(shown) or shown.startswith(full)}
+        if len(hits) > 1:
+            raise ValueError(f"device {shown} is cut too short to tell the halves apart")
+        for half in hits:
+            currents[half] += abs(current)
+            found[half] += 1
+    for half, names in members.items():
+        if found[half] != len(names):
+            raise ValueError(f"{len(names)} {half} devices in the netlist, {found[half]} in the table")
+    if not currents["sinking"] > 0:
+        raise ValueError("the sinking half carries no current")
+    return currents["sourcing"] / currents["sinking"]

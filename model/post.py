@@ -78,7 +78,20 @@ def load(args, *names):
 def thd(args):
     names = [args.out] + ([args.inp] if args.inp else [])
     time, (out, *_) = load(args, *names)
-    return measure.thd_pct(time, out, frequency(args.f0), args.periods, args.nharm)
+    f0 = frequency(args.f0)
+    value = measure.thd_pct(time, out, f0, args.periods, args.nharm)
+    extra = {f"h{order}_pct": measure.harmonic_pct(time, out, f0, args.periods, order) for order in (2, 3)}
+    if args.show:
+        devices = measure.read_show(resolve(args.show))
+        netlist = resolve(args.netlist)
+        try:
+            text = netlist.read_text()
+        except OSError as error:
+            raise ValueError(f"{netlist}: cannot read ({error.strerror or error})") from error
+        extra["halves_ratio"] = measure.halves_ratio(devices, text)
+    for name, figure in extra.items():
+        print(f"{name} = {figure:.6g}")
+    return value
 
 
 def phase(args):
@@ -137,6 +150,8 @@ def parser():
     sub.add_argument("--f0", required=True, help="fundamental in Hz, or @file:name")
     sub.add_argument("--periods", type=int, required=True)
     sub.add_argument("--nharm", type=int, default=9)
+    sub.add_argument("--show", help="'show m' table at rest, for the ratio of the x port's halves")
+    sub.add_argument("--netlist", default="cells.spice", help="netlist that names the conveyor's devices")
 
     sub = add("phase", "signed phase of OUT against INP in degrees from zero crossings", True)
     sub.add_argument("--f0", required=True, help="signal frequency in Hz, or @file:name")

@@ -443,9 +443,11 @@ def test_cli_figures(tmp_path):
     write_tran(tmp_path / "clean.txt", harmonic=0.0)
     result = run_post("thd", "--file", "tran.txt", "--in", "v(inp)", "--out", "v(out)", "--f0", "1e6", "--periods", "4", env={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
-    assert result.stdout.count("\n") == 1
-    name, value = figure(result)
-    assert name == "thd_pct" and value == pytest.approx(1.0, abs=0.05)
+    printed = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert list(printed) == ["h2_pct", "h3_pct", "thd_pct"]
+    assert float(printed["thd_pct"]) == pytest.approx(1.0, abs=0.05)
+    assert float(printed["h3_pct"]) == pytest.approx(1.0, abs=0.05)
+    assert float(printed["h2_pct"]) < 0.01
 
     (tmp_path / "fp.txt").write_text("fp = 1.000000e+06\n")
     result = run_post("phase", "--file", str(tmp_path / "clean.txt"), "--in", "v(inp)", "--out", "v(out)", "--f0", "@fp.txt:fp", "--periods", "4", env={"SIGNOFF_DIR": str(tmp_path)})
@@ -591,3 +593,84 @@ def test_show_table_empty_fails(tmp_path):
     path.write_text("\n")
     with pytest.raises(ValueError, match="no device table"):
         measure.read_show(path)
+
+
+# single harmonics and the ratio of the x port's halves
+
+@pytest.mark.parametrize("order, other", [(2, 3), (3, 2)])
+def test_harmonic_picks_its_own_line(order, other):
+    freq = 1e6
+    time = time_grid(5.3 / freq, 1e-9)
+    wave = sine_with_harmonics(time, freq, {order: 2.0, other: 0.5})
+    assert measure.harmonic_pct(time, wave, freq, 4, order) == pytest.approx(2.0, abs=0.05)
+    assert measure.harmonic_pct(time, wave, freq, 4, other) == pytest.approx(0.5, abs=0.02)
+    with pytest.raises(ValueError):
+        measure.harmonic_pct(time, wave, freq, 4, 1)
+    with pytest.raises(ValueError):
+        measure.harmonic_pct(time, np.full_like(time, 0.9), freq, 4, 2)
+
+
+HALVES_NETLIST = """* test netlist
+.subckt other a b
+x1 fold u x x sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+.ends
+.subckt conveyor vdd vss inp x z u q r fold vpc vps
+X11 fold u x x sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
+X12 x u fold x sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
+X13 nn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
+X14 s x nn s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
+X15 fd y s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
+.ends
+"""
+
+
+def show_table(currents):
+    names = " ".join(f"m.xdut.xconveyor.x{index}.m" for index in currents)
+    count = len(currents)
+    return (f"     device {names}\n        vds {' 0.5' * count}\n      vdsat {' 0.1' * count}\n"
+            f"         id {' '.join(f'{value:.6e}' for value in currents.values())}\n")
+
+
+@pytest.mark.parametrize("sourcing, sinking", [(5e-6, 4e-6), (4e-6, 5e-6)])
+def test_halves_ratio_in_either_order(tmp_path, sourcing, sinking):
+    path = tmp_path / "show.txt"
+    path.write_text(show_table({11: sourcing / 2, 12: sourcing / 2, 13: -sinking / 2, 14: sinking / 2, 15: 9e-6}))
+    devices = measure.read_show(path)
+    assert measure.halves_ratio(devices, HALVES_NETLIST) == pytest.approx(sourcing / sinking)
+
+
+def test_halves_ratio_needs_every_device(tmp_path):
+    path = tmp_path / "show.txt"
+    path.write_text(show_table({11: 2e-6, 12: 2e-6, 13: 2e-6, 15: 2e-6}))
+    with pytest.raises(ValueError, match="sinking"):
+        measure.halves_ratio(measure.read_show(path), HALVES_NETLIST)
+    path.write_text(show_table({11: 2e-6, 12: 2e-6, 13: 2e-6, 14: 2e-6}))
+    with pytest.raises(ValueError, match="no devices"):
+        measure.halves_ratio(measure.read_show(path), HALVES_NETLIST.replace("conveyor", "nothing"))
+    with pytest.raises(ValueError, match="sourcing"):
+        measure.halves_ratio(measure.read_show(path), HALVES_NETLIST.replace(" u ", " q "))
+
+
+def test_halves_ratio_refuses_names_cut_too_short(tmp_path):
+    netlist = HALVES_NETLIST.replace("X11 ", "Xmu1 ").replace("X13 ", "Xmu10 ")
+    path = tmp_path / "show.txt"
+    path.write_text("     device m.xdut.xconveyor.xmu1 m.xdut.xconveyor.x12.m m.xdut.xconveyor.x14.m\n"
+                    "        vds 0.5 0.5 0.5\n      vdsat 0.1 0.1 0.1\n         id 2e-6 2e-6 2e-6\n")
+    with pytest.raises(ValueError, match="cut too short"):
+        measure.halves_ratio(measure.read_show(path), netlist)
+
+
+def test_cli_thd_prints_the_halves(tmp_path):
+    write_tran(tmp_path / "tran.txt")
+    (tmp_path / "show_rest.txt").write_text(show_table({11: 3e-6, 12: 3e-6, 13: 2e-6, 14: 2e-6}))
+    (tmp_path / "cells.spice").write_text(HALVES_NETLIST)
+    arguments = ["thd", "--file", "tran.txt", "--out", "v(out)", "--f0", "1e6", "--periods", "4",
+                 "--show", "show_rest.txt", "--netlist", "cells.spice"]
+    result = run_post(*arguments, env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(printed["halves_ratio"]) == pytest.approx(1.5)
+
+    (tmp_path / "cells.spice").unlink()
+    result = run_post(*arguments, env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0 and "thd_pct" not in result.stdout

@@ -34,63 +34,83 @@ conveyor, transconductor, bias mirror and section_cap are drawn by layout/core.p
 from Magic's extraction (capacitance only); the buffer and the test block are simulated from
 their schematics with estimated junction and wire loads. The schematic figures are from
 `make schematic-run` on this commit, which runs the same command in a copy where the drawn
-blocks come from their cell files with the wire and well loads estimated before the core was
-drawn (model/schematic_copy.py). Each figure is the worst over the corners tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
-105 C).
+blocks come from their cell files with estimated wire and well loads (model/schematic_copy.py).
+Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 105 C).
+
+The conveyor takes its y input from a divider of ratio 0.5 and runs its x port at twice the
+current of the loop at the same current density, and the follower, the sinking half and the
+lower level-shift diode of its translinear loop run at one drain voltage (doc/, scaled x port).
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| flat_max, gain 10 kHz to 20 MHz, 20 uA | at most 1.0 dB | 0.82 dB | 0.88 dB | ff_hot | met |
-| flat_min, gain 10 kHz to 20 MHz, 20 uA | at least -1.0 dB | -0.30 dB | -0.44 dB | ss_cold | met |
-| tune_low, f90 at 2 uA | at most 1.5 MHz | 0.93 MHz | 0.91 MHz | ff_cold | met |
-| tune_high, f90 at 50 uA | at least 6 MHz | 6.72 MHz | 6.53 MHz | ss_hot | met |
-| psrr, 50 mV at 1 MHz on VDD, 2, 20, 50 uA | at least 34 dB | 27.5 dB | 26.7 dB | ss_cold, 50 uA | missed at 50 uA (34.3 dB at 2 uA, 43.7 dB at 20 uA) |
-| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 3.73% | 3.45% | ff_cold | missed (1.81% at tt) |
-| noise, 10 kHz to 20 MHz, 20 uA (.noise estimate) | at most 300 uVrms | 195 uVrms | 194 uVrms | ff_hot | met |
-| power, 20 uA | at most 0.55 mW | 0.438 mW | 0.437 mW | tt | met |
-| function_typical, phase at f90, 20 uA | 87 to 93 deg | 90.0 deg | 90.0 deg | tt | met |
-| function, phase at f90, 20 uA | 87 to 93 deg | 89.9 deg | 89.9 deg | ss_cold | met |
+| flat_max, gain 10 kHz to 20 MHz, 20 uA | at most 1.0 dB | 0.82 dB | 0.91 dB | ff_hot | met |
+| flat_min, gain 10 kHz to 20 MHz, 20 uA | at least -1.0 dB | -0.29 dB | -0.28 dB | ss_hot | met |
+| tune_low, f90 at 2 uA | at most 1.5 MHz | 0.91 MHz | 0.88 MHz | ff_cold | met |
+| tune_high, f90 at 50 uA | at least 6 MHz | 6.77 MHz | 6.60 MHz | ss_hot | met |
+| psrr, 50 mV at 1 MHz on VDD, 2, 20, 50 uA | at least 34 dB | 22.2 dB | 22.7 dB | ss_hot, 50 uA | missed at 50 uA (36.9 dB at 2 uA, 37.0 dB at 20 uA) |
+| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 2.52% | 2.42% | ff_cold | missed (1.30% at tt, 1.83% at ss_cold) |
+| noise, 10 kHz to 20 MHz, 20 uA (.noise estimate) | at most 300 uVrms | 253 uVrms | 251 uVrms | ff_hot | met |
+| power, 20 uA | at most 0.55 mW | 0.468 mW | 0.466 mW | tt | met |
+| function_typical, phase at f90, 20 uA | 87 to 93 deg | 89.5 deg | 89.5 deg | tt | met |
+| function, phase at f90, 20 uA | 87 to 93 deg | 89.2 deg | 89.2 deg | ss_cold | met |
 | stability, overshoot at 2, 20, 50 uA | at most 20% | 13.6% | 13.6% | ff_cold | met |
-| model_fp, f90 from the two test reads against the transistors, 2, 20, 50 uA | within 8% | 2.46% | 2.38% | ff_hot | met |
-| model_phase, model against transistors at 2 MHz, 20 uA | within 3 deg | 0.25 deg | 0.25 deg | ff_hot | met |
-| flat_max_mismatch, 30 samples, 20 uA | at most 1.0 dB | 0.77 dB | 0.79 dB | tt | met |
-| flat_min_mismatch, 30 samples, 20 uA | at least -1.0 dB | -0.55 dB | -0.70 dB | tt | met |
-| dc_gain_sigma (stretch), 30 samples | at most 0.02 | 0.029 | 0.027 | tt | missed (the threshold budget expects 0.031) |
-| spur (stretch), 25 MHz square on VDD | at most -50 dBc | -37.8 dBc | -37.6 dBc | ss_cold | missed |
+| model_fp, f90 from the two test reads against the transistors, 2, 20, 50 uA | within 8% | 1.86% | 2.42% | ss_cold | met |
+| model_phase, model against transistors at 2 MHz, 20 uA | within 3 deg | 0.11 deg | 0.07 deg | ss_cold | met |
+| flat_max_mismatch, 30 samples, 20 uA | at most 1.0 dB | 0.68 dB | 0.76 dB | tt | met |
+| flat_min_mismatch, 30 samples, 20 uA | at least -1.0 dB | -0.59 dB | -0.77 dB | tt | met |
+| dc_gain_sigma (stretch), 30 samples | at most 0.02 | 0.027 | 0.030 | tt | missed |
+| spur (stretch), 25 MHz square on VDD | at most -50 dBc | -36.6 dBc | -36.3 dBc | ss_hot | missed |
 
 The project adds rows of its own:
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| psrr_vcm, 50 mV on VDD and 0.2 mV on VCM in phase | at least 34 dB | 26.1 dB | 25.4 dB | ss_cold, 50 uA | missed |
-| rest_offset, NO against VCM after a supply ramp, 2, 20, 50 uA | within 10 mV | -10.2 mV | -9.8 mV | ss_cold, 20 uA | met on the extracted core |
-| rest_offset_hot_fast_low_supply, ff_hot at 1.62 V | within 10 mV | -2.4 mV | 2.8 mV | 2 uA | met |
-| thd_hot_fast_low_supply, ff_hot at 1.62 V | at most 1.5% | 1.32% | 1.27% | | met |
-| headroom, least V_DS - V_DSAT of every device but the test switches, +-50 mV | at least 50 mV | -305 mV | -305 mV | ff_hot, 50 uA | missed (-7.8 mV at ss_cold) |
+| flat_ends, gain 10 kHz to 20 MHz at 2 and 50 uA | within +-1.0 dB | -0.98 dB | -1.02 dB | ff_hot, 2 uA, 19 MHz | missed (-0.98 dB at ss_cold, 50 uA) |
+| psrr_vcm, 50 mV on VDD and 0.2 mV on VCM in phase | at least 34 dB | 21.3 dB | 21.8 dB | ss_hot, 50 uA | missed |
+| rest_offset, NO against VCM after a supply ramp, 2, 20, 50 uA | within 10 mV | 11.0 mV | 12.5 mV | ff_hot, 2 uA | missed (-4.3 mV at worst elsewhere) |
+| rest_offset_hot_fast_low_supply, ff_hot at 1.62 V | within 10 mV | 6.2 mV | 7.0 mV | 50 uA | met |
+| thd_hot_fast_low_supply, ff_hot at 1.62 V | at most 1.5% | 1.00% | 1.01% | | met |
+| headroom, least V_DS - V_DSAT of every device but the test switches, +-50 mV | at least 50 mV | -391 mV | -410 mV | ff_hot, 2 uA | missed (4.8 mV at ss_cold) |
 | buffer_hot_fast, buffer follower margin at ff, 105 C, 1.98 V, 2 uA | at least 50 mV | 60 mV | 60 mV | | met |
-| transconductor_sign, fall of the output current per volt | at least 1 uS | 142 uS | 142 uS | ss_hot | met |
+| transconductor_sign, fall of the output current per volt | at least 1 uS | 140 uS | 140 uS | ss_hot | met |
 
-The schematic run misses rest_offset by 0.17 mV (-10.17 mV at ss_cold and 50 uA), so its
-verdict is SIGNOFF FAIL; the extracted core meets the row.
+The thd bench also prints, with no row, the second and third harmonics, the rest offset of NO at
+the 4 MHz bias and the ratio of the x port's halves at rest (sourcing over sinking current, taken
+from ngspice's device table and the netlist that names the conveyor's devices):
+
+| Corner | THD, HD2, HD3 (%) | NO at rest (mV) | Halves' ratio |
+|---|---|---|---|
+| tt | 1.30, 0.50, 1.20 | -0.7 | 0.99 |
+| ss_cold | 1.83, 0.64, 1.71 | -3.4 | 0.98 |
+| ss_hot | 0.80, 0.46, 0.65 | +1.8 | 0.97 |
+| ff_cold | 2.42, 1.01, 2.19 | -2.2 | 1.01 |
+| ff_hot | 1.03, 0.49, 0.91 | +3.8 | 0.99 |
+
+These are extracted figures from the thd bench of `signoff run`, NO at rest from its operating
+point at the bias it found. NO rests within 3 mV of VCM at tt, ss_hot and ff_cold but not at
+ss_cold and ff_hot. Most of what remains is the transconductor's own offset: with an ideal
+conveyor NO rests at -4.4 mV at ss_cold (doc/, distortion split). The schematic run ends in
+SIGNOFF FAIL, because flat_ends_min, which is listed for the extracted core, is met on the
+schematic (-0.98 dB) and signoff then asks for its pending row to be removed.
 
 Each drawn block has its own configuration of kind analog, with DRC in KLayout and Magic, LVS
 and one row on the block alone, and each passes:
 
 | Configuration | Row | Extracted, over the five corners | Area |
 |---|---|---|---|
-| signoff/conveyor.toml | x-port resistance, 4 to 8 kOhm | 4.90 to 6.78 kOhm | 2040 um2 |
-| signoff/transconductor.toml | transconductance, 125 to 230 uS | 147 to 200 uS | 820 um2 |
+| signoff/conveyor.toml | x-port resistance as the z output sees it, 4 to 8 kOhm | 5.11 to 6.91 kOhm | 3161 um2 |
+| signoff/transconductor.toml | transconductance, 125 to 230 uS | 146 to 197 uS | 965 um2 |
 | signoff/bias_mirror.toml | fold source against IBIAS, 0.95 to 1.05 | 1.012 to 1.024 | 10945 um2 |
 | signoff/section_cap.toml | capacitance, 4.3 to 5.8 pF | 4.47 to 5.67 pF | 2947 um2 |
 
 The model rows compare model/section.py, whose parameters come from block runs at the same
 corner, with the whole section on transistors (model bench). With the tt parameters stored in
 model/typical_parameters.json, which is what a tester that does not know the corner has, the
-prediction from the two reads misses by up to +32% (ss_hot, 50 uA) and -26% (ff_cold, 50 uA),
+prediction from the two reads misses by up to +34% (ss_hot, 2 uA) and -26% (ff_cold, 50 uA),
 because neither read sees the capacitor's spread or the temperature in the law from I(IMON) to
-gm (model bench of `signoff run signoff/priphase.toml`, extracted core, a figure with no row). doc/datasheet.md gives the
-figures for every corner and bias.
+gm (model bench of `signoff run signoff/priphase.toml`, extracted core, a figure with no row).
+doc/datasheet.md gives the figures for every corner and bias.
 
 The section has no logic, so the specification's logic checks (a self-checking bench, a reset
 test in Icarus, the OpenROAD flow and its slack) do not apply. The test selects are pins driven
@@ -99,13 +119,10 @@ by the tester, and no logic acts during any run.
 Everything not met or not built yet is listed, with its reason, in signoff/pending, which CI
 prints.
 
-`signoff run --release signoff/priphase.toml` was run once, on commit b592ded, and ends in
-SIGNOFF FAIL. It leaves open the rows psrr (26.7 dB at ss_cold and 50 uA), thd (3.45% at
-ff_cold), headroom (-305 mV at ff_hot and 50 uA) and psrr_vcm (25.4 dB at ss_cold and 50 uA).
-Their attempts are recorded in doc/failures.rst (five for thd, four for headroom, and the
-supply rejection entries for psrr and psrr_vcm), but only the locked limits can mark a row out
-of reach, and they mark none, so the section is not released. The stretch rows
-dc_gain_sigma and spur are missed too and gate nothing.
+`signoff run --release signoff/priphase.toml` was run once, on commit b592ded, before the scaled
+x port, and ended in SIGNOFF FAIL with psrr, thd, headroom and psrr_vcm open. The locked limits
+mark no row out of reach, so the section is not released. The stretch rows dc_gain_sigma and
+spur are missed too and gate nothing.
 
 ![Drawn core: conveyor, transconductor, bias mirror, section_cap](doc/layout_core.png)
 
@@ -117,11 +134,12 @@ Magic and Netgen for the extraction, make, and `signoff`, the sign-off command o
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failing item is on the pending list.
 
-    make setup sim     # install the Python packages, then simulate every bench at tt and print its figures
+    make setup sim     # install the Python packages, draw the core, simulate every bench at tt and print its figures
     make setup test    # install, run the unit tests, then the whole sign-off on every configuration
 
-`make test` draws the core first (`make layout` writes build/gds/). `bash .ci/run` does the
-second line on a fresh machine and prints signoff/pending. Longer runs are make targets outside
+`make sim` and `make test` draw the core first (`make layout` writes build/gds/), and `make sim`
+exits non-zero when a bench prints no figure. `bash .ci/run` runs both lines on a fresh machine
+and prints signoff/pending. Longer runs are make targets outside
 CI:
 
 | Target | What it makes |
@@ -130,7 +148,7 @@ CI:
 | `make schematic-run` | the sign-off run with the drawn blocks from their cells and estimated loads |
 | `make typical-parameters` | model/typical_parameters.json, the tt parameters of the tester's prediction |
 | `make records` | THD against amplitude and frequency, spur against aggressor frequency, 300 mismatch samples, doc/records.rst |
-| `make thd-split`, `make mismatch` | the distortion split and the threshold-mismatch budget |
+| `make thd-split`, `make mismatch` | the distortion split at tt, ss_cold and ff_cold, and the threshold-mismatch budget |
 | `make curves plots`, `make layout-png` | the datasheet's curves over the corners, and the picture of the drawn core |
 | `make datasheet` | doc/datasheet.md from the last `make signoff` and `make schematic-run` |
 
