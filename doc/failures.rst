@@ -346,8 +346,8 @@ conveyor alone fell from 1.72% to 0.76% of THD at ff_cold and from 1.24% to 0.50
 3.54% before, because the doubled port also doubles the current by which its halves differ at
 rest, and NO rested at -15.6 mV there (rest bench -15.5 mV at 20 uA, over the rest_offset row).
 The halves differ because the follower's drain is the flipped follower's node q and the
-sinking half's drain is nn, 1.02 V and 0.25 V above s at ss_cold. Seven attempts at equal drain
-voltages were made, the first five on the schematic at the five corners.
+sinking half's drain is nn, 1.02 V and 0.25 V above s at ss_cold. Eight attempts at equal drain
+voltages were made, the first five and the last on the schematic at the five corners.
 
 1. Cascodes on every loop device and x-port unit, gates on a for the lower group and on u for
    the upper group, nfet_01v8_lvt 14/0.5. The drains came within 7 mV of each other, but only
@@ -378,9 +378,15 @@ voltages were made, the first five on the schematic at the five corners.
    1.03% at ff_hot, and supply rejection at 20 uA 37.0 dB at ss_cold (thd and psrr benches,
    ``signoff run``, extracted core).
 
-Two costs remain. At ff_hot and 2 uA q sits below nn, the follower's cascode runs in triode and
-the follower's drain follows q, so NO rests 12.5 mV high there, over the rest_offset row by
-2.5 mV (9.8 mV at worst before, rest bench). Supply rejection follows VDD into the loop through
+8. With attempt 7, a cascode on the sinking half gated by u, four 3.5/1.4 fingers with their
+   body on s, which holds the sinking half's drain at a's level where nn lies above it. At
+   ff_hot and 2 uA NO rested at 6.9 mV and the rest_offset row was met, but supply rejection at
+   2 uA fell to 23.9 dB at ss_cold and 28.0 dB at ff_cold (rest and psrr benches, schematic).
+   Not taken.
+
+Two costs remain. At ff_hot and 2 uA q sits 0.46 V below nn (operating point), the follower's
+cascode runs in triode and the follower's drain follows q, so NO rests 12.5 mV high there,
+over the rest_offset row by 2.5 mV (9.8 mV at worst before, rest bench). Supply rejection follows VDD into the loop through
 g, which follows nn: with attempt 6 it fell at 20 uA from 43.7 dB to 32.7 dB at ss_cold, and
 with g held at its DC value through an ideal filter the same bench read 47 to 55 dB there, so
 the ripple on g is the path. With the diode's cascode of attempt 7 the lower devices see the
