@@ -43,13 +43,15 @@ let delta_y = v(y)[11] - v(y)[9]
 let delta_x = x_current[11] - x_current[9]
 let delta_z = z_current[11] - z_current[9]
 
-* the 10 ohm to mid-supply is taken out of the x-port resistance
+* the 10 ohm to mid-supply is taken out of the x pin's resistance
+* The x pin also returns the input divider's own current, so the z transconductance is the
+* figure that sets the section's zero.
 let rx_ohm = delta_y/delta_x - 10
 let gx_us = 1e6/rx_ohm
-let z_gain = delta_z/delta_x
+let gz_us = -1e6*delta_z/delta_y
 let z_rest_ua = 1e6*z_current[10]
 let summing_rest_ua = 1e6*(z_current[10] + i(vsink)[10])
-print rx_ohm gx_us z_gain z_rest_ua summing_rest_ua
+print rx_ohm gx_us gz_us z_rest_ua summing_rest_ua
 
 let xmf_margin = @m.xconveyor.xmf1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xconveyor.xmf1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let xmf_margin_mv = 1e3*vecmin(xmf_margin)

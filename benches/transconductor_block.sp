@@ -48,15 +48,12 @@ let delta_in = v(in)[2] - v(in)[0]
 let gm_us = -1e6*(out_current[2] - out_current[0])/delta_in
 let out_rest_ua = 1e6*out_current[1]
 
-* conveyor, 10 ohm to mid-supply taken out of the x-port resistance
-let x_current = i(vx)
+* conveyor, against the z transconductance, because the x pin also returns the input divider's current
 let z_current = i(vz)
 let delta_y = v(y)[2] - v(y)[0]
-let rx_ohm = delta_y/(x_current[2] - x_current[0]) - 10
 let gz_us = -1e6*(z_current[2] - z_current[0])/delta_y
-let gm_rx = 1e-6*gm_us*rx_ohm
 let gm_gz = gm_us/gz_us
-print gm_us out_rest_ua rx_ohm gz_us gm_rx gm_gz
+print gm_us out_rest_ua gz_us gm_gz
 .endc
 
 .end

@@ -19,8 +19,8 @@ current) let a tester predict f90 without measuring phase at 4 MHz.
   INP --+------------[ series TG ]---- NC ----| C |---- NO --+--[ buffer ]-- OUT
         |                               |                   |
         |                     [ shunt TG to VCM ]           |
-        +--> y [ conveyor ] z- (sinks i_x) ------------------+
-     VCM --> x                                               |
+        +--> inp [ conveyor ] z- (sinks i_x) ----------------+
+     VCM --> x   (y = (INP + VCM) / 2 inside)                |
              [ transconductor ] out (sinks gm (NO - VCM)) --+
        NO --> +    VCM --> -
 
