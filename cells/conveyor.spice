@@ -57,7 +57,8 @@ xmn4 nn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 
 xgr g g nn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xmfc q g fd vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 * the lower level-shift diode's drain held at nn's level the same way, so the loop's lower
-* devices run at one v_ds and the sourcing half meets the sinking half at rest
+* devices run at one v_ds and the sourcing half meets the sinking half at rest; the size of
+* xmfc, whose current it carries
 xmac a g ma vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * sinking half, sensed at nn by a low-voltage diode so that its v_ds matches the cascoded copy into z
