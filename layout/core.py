@@ -807,15 +807,6 @@ GM_TRACKS = ["inp", "inn", "out", "d1", "l1", "l2", "vps"]
 GM_PORTS = ["inp", "inn", "out", "vps"]
 
 
-def channel(cell, tracks, vias, ports):
-    """metal2 tracks over their vias, ports labelled at the left end"""
-    for net, centre in tracks.items():
-        x0, x1 = min(vias[net]) - TRACK_MARGIN, max(vias[net]) + TRACK_MARGIN
-        rect(cell, MET2, x0, centre - TRACK_WIDTH / 2, x1, centre + TRACK_WIDTH / 2)
-        if net in ports:
-            label(cell, MET2, net, x0 + TRACK_MARGIN / 2, centre)
-
-
 def dummy(row, x, width, length):
     net = row.rail
     return row.island(x, width, length, [net] * 3, [net] * 2)
@@ -887,7 +878,7 @@ def transconductor(layout):
             vdd_tap + RING_WIDTH + WELL_MARGIN)
     frame(cell, NWELL, well, [hole])
 
-    channel(cell, tracks, vias, GM_PORTS)
+    draw_tracks(cell, tracks, vias, GM_PORTS)
     substrate_ring(cell, well[0] - RING_SPACE, well[1] - RING_SPACE, well[2] + RING_SPACE,
                    well[3] + RING_SPACE, "vss")
     return cell
