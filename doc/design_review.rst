@@ -384,7 +384,7 @@ cells committed with this table.
      - serious
      - Held. On the drawn core flat_max read 1.01 dB at ff_hot and 20 uA, over its row. A MIM
        of 9.85 um a side (about 0.2 pF) across the upper leg of the divider now makes y lead a
-       little at 20 MHz, and flat_max reads 0.90 dB (extracted core). The level-shift diodes at
+       little at 20 MHz, and flat_max reads 0.91 dB (extracted core, ``signoff run``). The level-shift diodes at
        two units on a doubled u feed were tried as well and lowered the DC gain at ss_cold and
        50 uA from -0.99 dB to -1.05 dB (ac bench, schematic), so they stay at one unit. The
        model bench fits the x-port and z poles from the conveyor's own block run, which

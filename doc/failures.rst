@@ -421,7 +421,8 @@ core). Five attempts were made, each read on the extracted core unless named.
    ss_cold and 50 uA read -1.36 dB, with the pair and the x port in different finger widths
    (previous entry).
 2. The speed-up capacitor across the divider's upper leg. It lowers the peak at 20 MHz (flat_max
-   from 1.01 to 0.90 dB at ff_hot and 20 uA) and leaves the DC gain alone.
+   from 1.01 to 0.90 dB at ff_hot and 20 uA, 0.91 dB with attempt 5) and leaves the DC gain
+   alone.
 3. The level-shift diodes at two units on a doubled u feed, which stiffens u for the four
    x-port gates. The DC gain at ss_cold and 50 uA fell from -0.99 dB to -1.05 dB (ac bench,
    schematic), because the doubled feed runs at the same density and has no more room. Not

@@ -119,8 +119,9 @@ sensed current and the sinking half's copies keep their ratio.
    * - g against its feed
      - g is one V_GS above nn, and the sensing cascode that feeds it needs its V_DSAT under nd.
    * - Rest offset at the 4 MHz bias
-     - Within 3 mV at tt, ss_cold, ss_hot and ff_cold (operating point, schematic), about
-       3 mV at ff_hot, where the cascode is in triode.
+     - Within 3 mV at tt, ss_cold, ss_hot and ff_cold, about 3 mV at ff_hot, where the
+       cascode is in triode (operating point of this first form, schematic). The built design's
+       figures are in the README's results.
 
 Changes after review
 --------------------
@@ -147,7 +148,7 @@ Four changes followed the review and the first runs of the drawn core.
    * - A 0.2 pF MIM across the upper leg of the divider, top plate on y
      - The divider's pole and the loop's heavier gates raised flat_max at ff_hot and 20 uA to
        1.01 dB on the drawn core (design review, V1). With the capacitor y leads slightly at
-       20 MHz, and flat_max reads 0.90 dB.
+       20 MHz, and flat_max reads 0.91 dB (extracted core, ``signoff run``).
    * - The transconductor's pair drawn as two 3.5 um fingers a unit, as the conveyor's units
      - The kit bins 3.5 um and 7 um apart, so the pair and the x port differed by 4.6% on the
        drawn core at ss_cold and 50 uA.
