@@ -14,9 +14,11 @@ set wr_vecnames
 * vdd ripple, inp and vcm clean
 ac dec 20 1e5 1e7
 meas ac vdd_out find vm(out) at=1e6
+meas ac vdd_no find vm(xdut.no) at=1e6
 set vdd_gain = "$&vdd_out"
 let psrr_db = -20*log10(vdd_out)
-print psrr_db
+let no_ripple_db = 20*log10(vdd_no)
+print psrr_db no_ripple_db
 
 * vcm ripple alone, vdd clean
 alter @vdd[acmag] = 0
