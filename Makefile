@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # klayout.db lives in the EDA tools' Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: setup sim test pytest signoff pending layout layout-png schematic-run typical-parameters blocks thd-split mismatch curves plots datasheet clean records records-thd records-spur records-mismatch
+.PHONY: setup sim test pytest signoff pending layout layout-png schematic-run typical-parameters blocks thd-split supply-split mismatch curves plots datasheet clean records records-thd records-spur records-mismatch
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -61,6 +61,10 @@ thd-split: layout
 	    cat build/thd_split/$${netlist}_$$corner/spec/thd_split/$$corner/post.log; \
 	  done; \
 	done
+
+# supply-path split of the 1 MHz ripple at NO and OUT, schematic cells, every corner at 2, 20 and 50 uA
+supply-split:
+	$(PYTHON) -m model.supply_split run
 
 # threshold-mismatch budget of the dc gain, schematic at tt and 20 uA, plain ngspice
 mismatch:

@@ -21,11 +21,17 @@ ESTIMATES = {
 }
 
 
-def add_estimates(path, lines):
-    text = path.read_text()
+def with_estimates(text, lines):
     if text.count(".ends") != 1:
-        raise ValueError(f"{path}: expected one .ends")
-    path.write_text(text.replace(".ends", "* estimated loads\n" + "\n".join(lines) + "\n.ends"))
+        raise ValueError("expected one .ends")
+    return text.replace(".ends", "* estimated loads\n" + "\n".join(lines) + "\n.ends")
+
+
+def add_estimates(path, lines):
+    try:
+        path.write_text(with_estimates(path.read_text(), lines))
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def drop_layouts(path, names):
