@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # klayout.db lives in the EDA tools' Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),$(PYTHON))
 
-.PHONY: setup sim test pytest signoff pending layout layout-png schematic-run typical-parameters blocks thd-split mismatch curves plots datasheet clean records records-thd records-spur records-mismatch
+.PHONY: setup sim test pytest signoff pending layout layout-png schematic-run typical-parameters blocks thd-split halves mismatch curves plots datasheet clean records records-thd records-spur records-mismatch
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -60,6 +60,22 @@ thd-split: layout
 	    signoff sim -j 1 $$flag --out build/thd_split/$${netlist}_$$corner $(THD_SPLIT) thd_split --corner $$corner --samples 0 || exit 1; \
 	    cat build/thd_split/$${netlist}_$$corner/spec/thd_split/$$corner/post.log; \
 	  done; \
+	done
+
+HALVES_CORNERS ?= tt ss_cold ff_cold
+
+# each half of the x port into z, and the z current and fold in a 1 MHz transient, schematic
+# The probe copy of the conveyor adds a source across each half and a meter in its drain, and
+# benches/conveyor_halves.sp includes it from build/halves.
+halves:
+	@mkdir -p build/halves
+	@sed -e 's/^\.subckt conveyor /.subckt conveyor_probe /' -e '/^\.ends/d' \
+	  -e 's/^\(xmu[0-9]*\) fold /\1 foldu /' -e 's/^\(xmn[0-9]*\) nn /\1 nnm /' cells/conveyor.spice > build/halves/conveyor_probe.spice
+	@printf '%s\n' 'vmeas_u fold foldu 0' 'vmeas_n nn nnm 0' 'iinj_u fold x dc 0 ac {inj_u}' 'iinj_n nn s dc 0 ac {inj_n}' '.ends' >> build/halves/conveyor_probe.spice
+	@printf '%s\n' 'include = "signoff/priphase.toml"' '[[bench]]' 'name = "conveyor_halves"' 'deck = "benches/conveyor_halves.sp"' > build/halves/halves.toml
+	@for corner in $(HALVES_CORNERS); do \
+	  rm -rf build/halves/$$corner; \
+	  signoff sim -j 1 --schematic --out build/halves/$$corner build/halves/halves.toml conveyor_halves --corner $$corner --samples 0 || exit 1; \
 	done
 
 # threshold-mismatch budget of the dc gain, schematic at tt and 20 uA, plain ngspice

@@ -8,7 +8,7 @@ vmid mid 0 {vdd/2}
 ifollow vdd u {ibias/4}
 ishift vdd q {ibias/4}
 ilevel r 0 {ibias/4}
-ifold vdd fold {ibias}
+ifold vdd fold {1.5*ibias}
 
 * cascode gate lines, one pfet diode each on a quarter of ibias as in the bias mirror
 xpcd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
@@ -26,7 +26,7 @@ rx x mid 10
 * z held at mid-supply, the summing-node sink takes its rest current
 * The meter is on z, because the input divider returns its own current through x.
 vz mid z 0
-isink z 0 {ibias}
+isink z 0 {1.5*ibias}
 
 xconveyor vdd 0 y x z u q r fold vpc vps conveyor
 

@@ -45,10 +45,14 @@ xns1 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58
 xns2 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns3 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns4 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xns5 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xns6 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnsc1 sink ibias sinkc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnsc2 sink ibias sinkc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnsc3 sink ibias sinkc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnsc4 sink ibias sinkc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsc5 sink ibias sinkc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsc6 sink ibias sinkc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * buffer bias, half the input (two units' w at the unit length), not ratio critical
 xcb ibuf ibias nb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -61,10 +65,13 @@ xpq biasq vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=
 * sink of the follower's level shift
 xnr biasr vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* fold source, four units, so the fold stays on up to four times the follower rest current
+* fold source, six units, so the folding cascode rests at twice the sourcing half's current
+* at four the fold swung unevenly, and these drains passed its second harmonic into z
 xpf1 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 xpf2 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 xpf3 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 xpf4 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
+xpf5 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
+xpf6 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 
 .ends

@@ -89,4 +89,6 @@ xpn3c z vps zc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xpn3cb z vps zc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * folding cascode, passes the fold current less the follower current to z, wide for v_dsat at 40 uA
 xpc z vpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* second device, so the cascode runs at xpdc's density on the six-unit fold and the fold rests at xpd's drain level
+xpcb z vpc fold vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
