@@ -21,8 +21,9 @@ xbias vdd 0 ibias vnb vpc vps tail sink ibuf biasu biasq biasr biasf bias_mirror
 .control
 set num_threads=1
 op
-let fold_ratio = i(vfold)/@iin[dc]
-let sink_ratio = i(vsink)/@iin[dc]
+* six fold and sink units against four input units
+let fold_ratio = i(vfold)/(1.5*@iin[dc])
+let sink_ratio = i(vsink)/(1.5*@iin[dc])
 let tail_ratio = i(vtail)/@iin[dc]
 print fold_ratio sink_ratio tail_ratio
 .endc

@@ -340,9 +340,9 @@ def units(order, source, gate, dummy, fingers):
 
 
 # nmos units 16/2 as two fingers, pmos units 96/6 as four, both rows in common centroid
-NMOS_ORDER = ["tail", "sinkc", "nb", "vnb", "tail", "sinkc", "vpc", "vnb", "nfd",
-              "biasr", "vnb", "vps", "sinkc", "tail", "vnb", "nb", "sinkc", "tail"]
-PMOS_ORDER = ["biasf", "biasf", "biasu", "pd", "biasq", "biasf", "biasf"]
+NMOS_ORDER = ["tail", "sinkc", "nb", "vnb", "tail", "sinkc", "vpc", "vnb", "sinkc", "nfd",
+              "biasr", "sinkc", "vnb", "vps", "sinkc", "tail", "vnb", "nb", "sinkc", "tail"]
+PMOS_ORDER = ["biasf", "biasf", "biasf", "biasu", "pd", "biasq", "biasf", "biasf", "biasf"]
 NMOS_WIDTH = 8.0
 NMOS_LENGTH = 2.0
 NMOS_FINGERS = 2
@@ -351,7 +351,7 @@ PMOS_LENGTH = 6.0
 PMOS_FINGERS = 4
 
 # lvt cascodes on ibias, 8/0.5 fingers
-CASCODES = [["vnb"] + ["ibias", "vnb"] * 4, ["sinkc", "sink", "sinkc", "sink", "sinkc"],
+CASCODES = [["vnb"] + ["ibias", "vnb"] * 4, ["sinkc"] + ["sink", "sinkc"] * 3,
             ["nb", "ibuf", "nb"], ["nfd", "vpb"]]
 CASCODE_LENGTH = 0.5
 
@@ -504,6 +504,11 @@ MIRROR_LENGTH = 0.7
 SENSE_CASCODE = ["nd", "nn", "nd"]
 COPY_CASCODE = ["zc", "z", "zc", "z", "zc"]
 FOLD = ["fold", "z", "fold", "z", "fold", "z", "fold", "z", "fold"]
+# second folding cascode left of the sensing cascode
+# Its fold straps cross the dd track, so the gap sets them between the drain and gate straps of xdd
+# and xmd up to dd.
+FOLD_SECOND = ["fold", "z", "fold", "z", "fold", "z", "fold", "z", "fold"]
+SECOND_FOLD_GAP = 2.5 * ISLAND_GAP
 PFET_WIDTH = 2.0
 PFET_LENGTH = 0.5
 # The pfets end this far short of the vdd bar, which puts one of the drain vias of the two
@@ -757,10 +762,12 @@ def conveyor(layout):
                        ["vps"] * fingers[1])]
     lvt.append(pfet.island(lvt[-1][2] + ISLAND_GAP, PFET_WIDTH, PFET_LENGTH, FOLD,
                            ["vpc"] * fingers[2]))
-    cover(cell, PSDM, [sense, mirror] + lvt, IMPLANT_MARGIN)
-    cover(cell, LVTN, [sense], LVTN_MARGIN)
+    second = pfet.island(pfet_left - SECOND_FOLD_GAP - span(PFET_LENGTH, len(FOLD_SECOND) - 1),
+                         PFET_WIDTH, PFET_LENGTH, FOLD_SECOND, ["vpc"] * (len(FOLD_SECOND) - 1))
+    cover(cell, PSDM, [second, sense, mirror] + lvt, IMPLANT_MARGIN)
+    cover(cell, LVTN, [second, sense], LVTN_MARGIN)
     cover(cell, LVTN, lvt, LVTN_MARGIN)
-    tap_left = pfet_left - TIE_CLEARANCE
+    tap_left = second[0] - TIE_CLEARANCE
     tap_strip(cell, tap_left, bar + RING_WIDTH, vdd_tap, NSDM)
     tap_metal(cell, tap_left, bar + RING_WIDTH, vdd_tap)
     label(cell, MET1, "vdd", (tap_left + bar) / 2, vdd_tap + RING_WIDTH / 2)
