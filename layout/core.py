@@ -504,11 +504,9 @@ MIRROR_LENGTH = 0.7
 SENSE_CASCODE = ["nd", "nn", "nd"]
 COPY_CASCODE = ["zc", "z", "zc", "z", "zc"]
 FOLD = ["fold", "z", "fold", "z", "fold", "z", "fold", "z", "fold"]
-# second folding cascode left of the sensing cascode
-# Its fold straps cross the dd track, so the gap sets them between the drain and gate straps of xdd
-# and xmd up to dd.
+# second folding cascode right of the vdd bar, where no nfet strap rises into the channel
 FOLD_SECOND = ["fold", "z", "fold", "z", "fold", "z", "fold", "z", "fold"]
-SECOND_FOLD_GAP = 2.5 * ISLAND_GAP
+SECOND_FOLD_GAP = ISLAND_GAP
 PFET_WIDTH = 2.0
 PFET_LENGTH = 0.5
 # The pfets end this far short of the vdd bar, which puts one of the drain vias of the two
@@ -762,17 +760,17 @@ def conveyor(layout):
                        ["vps"] * fingers[1])]
     lvt.append(pfet.island(lvt[-1][2] + ISLAND_GAP, PFET_WIDTH, PFET_LENGTH, FOLD,
                            ["vpc"] * fingers[2]))
-    second = pfet.island(pfet_left - SECOND_FOLD_GAP - span(PFET_LENGTH, len(FOLD_SECOND) - 1),
-                         PFET_WIDTH, PFET_LENGTH, FOLD_SECOND, ["vpc"] * (len(FOLD_SECOND) - 1))
+    second = pfet.island(bar + RING_WIDTH + SECOND_FOLD_GAP, PFET_WIDTH, PFET_LENGTH, FOLD_SECOND,
+                         ["vpc"] * (len(FOLD_SECOND) - 1))
     cover(cell, PSDM, [second, sense, mirror] + lvt, IMPLANT_MARGIN)
-    cover(cell, LVTN, [second, sense], LVTN_MARGIN)
-    cover(cell, LVTN, lvt, LVTN_MARGIN)
-    tap_left = second[0] - TIE_CLEARANCE
-    tap_strip(cell, tap_left, bar + RING_WIDTH, vdd_tap, NSDM)
-    tap_metal(cell, tap_left, bar + RING_WIDTH, vdd_tap)
+    cover(cell, LVTN, [sense], LVTN_MARGIN)
+    cover(cell, LVTN, lvt + [second], LVTN_MARGIN)
+    tap_left, tap_right = pfet_left - TIE_CLEARANCE, second[2] + TIE_CLEARANCE
+    tap_strip(cell, tap_left, tap_right, vdd_tap, NSDM)
+    tap_metal(cell, tap_left, tap_right, vdd_tap)
     label(cell, MET1, "vdd", (tap_left + bar) / 2, vdd_tap + RING_WIDTH / 2)
-    rect(cell, NWELL, tap_left - WELL_MARGIN, pfet_base - WELL_MARGIN,
-         bar + RING_WIDTH + WELL_MARGIN, vdd_tap + RING_WIDTH + WELL_MARGIN)
+    rect(cell, NWELL, tap_left - WELL_MARGIN, pfet_base - WELL_MARGIN, tap_right + WELL_MARGIN,
+         vdd_tap + RING_WIDTH + WELL_MARGIN)
 
     # divider left of the substrate row, level with the top of the pfet well, its ring on metal1
     # down to the substrate row's tap
