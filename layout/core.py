@@ -178,6 +178,9 @@ TAP_CLEARANCE = 0.5
 # from a row's edge to the centre line of its tap strip, past the gate bar
 RAIL_OFFSET = GATE_BAR_GAP + GATE_BAR_WIDTH + TAP_CLEARANCE
 CUT_CLEARANCE = 0.2
+# fingers shorter than this take their gate contacts beyond the diffusion's ends
+SHORT_GATE = 0.5
+GATE_END_REACH = 0.5
 TIE_CLEARANCE = 0.35
 
 
@@ -304,6 +307,13 @@ class Row:
                 bar = self.bar(rail_edge, -1)
                 end = self.base + self.toward * ENDCAP
                 centres = [x + SD_WIDTH / 2 + index * pitch for index in range(start + 1, stop + 1)]
+            elif length < SHORT_GATE:
+                # contacts at the bar's ends, because one over each finger would crowd the
+                # source and drain straps
+                bar = self.bar(self.base, 1)
+                end = rail_edge - self.toward * ENDCAP
+                left, right = x - GATE_END_REACH, x1 + GATE_END_REACH
+                centres = [left + GATE_END_REACH / 2, right - GATE_END_REACH / 2]
             else:
                 bar = self.bar(self.base, 1)
                 end = rail_edge - self.toward * ENDCAP
@@ -342,7 +352,7 @@ def units(order, source, gate, dummy, fingers):
 # nmos units 16/2 as two fingers, pmos units 96/6 as four, both rows in common centroid
 NMOS_ORDER = ["tail", "sinkc", "nb", "vnb", "tail", "sinkc", "vpc", "vnb", "sinkc", "nfd",
               "biasr", "sinkc", "vnb", "vps", "sinkc", "tail", "vnb", "nb", "sinkc", "tail"]
-PMOS_ORDER = ["biasf", "biasf", "biasf", "biasu", "pd", "biasq", "biasf", "biasf", "biasf"]
+PMOS_ORDER = ["biasf", "biasf", "biasf", "biasu", "pd", "biasq", "biasg", "biasf", "biasf", "biasf"]
 NMOS_WIDTH = 8.0
 NMOS_LENGTH = 2.0
 NMOS_FINGERS = 2
@@ -363,8 +373,9 @@ SINGLES = [(8.0, 0.5, "pd", "vpb", "vpc"), (2.0, 2.0, "vdd", "vpc", "vpc"),
 # Straps of the single pmos to vpc and vps would short to the cascode strap to vpb at the
 # same x, so the singles must stay clear of the cascodes in x.
 TRACKS = ["vnb", "tail", "sinkc", "sink", "biasr", "nb", "nfd", "ibuf", "ibias", "vps", "vpc",
-          "vpb", "pd", "biasq", "biasf", "biasu"]
-PORTS = ["ibias", "vnb", "vpc", "vps", "tail", "sink", "ibuf", "biasu", "biasq", "biasr", "biasf"]
+          "vpb", "pd", "biasq", "biasf", "biasu", "biasg"]
+PORTS = ["ibias", "vnb", "vpc", "vps", "tail", "sink", "ibuf", "biasu", "biasq", "biasr", "biasf",
+         "biasg"]
 
 
 def channel_tracks(nmos_base, names):
@@ -483,25 +494,27 @@ def riser(row, centre, y, net):
 # (body, [(drain, gate)]), xmn xmf xmn xma | xmb | xmu xmu | xls
 LOOP_WIDTH = 3.5
 LOOP_LENGTH = 1.4
-HOLES = [("s", [("nn", "x"), ("fd", "y"), ("nn", "x"), ("ma", "a")]), ("a", [("u", "u")]),
+HOLES = [("s", [("mn", "x"), ("fd", "y"), ("mn", "x"), ("ma", "a")]), ("a", [("u", "u")]),
          ("x", [("fold", "u"), ("fold", "u")]), ("r", [("vdd", "q")])]
 
 # nfets on the substrate (width, length, nets, gates): xdd and xmd, xmsh, xcq, and after them the
 # lvt cascode gate xgr and the cascodes xmfc and xmac
 SUBSTRATE = [(4.0, 1.0, ["dd", "vss", "x", "vss", "dd"], ["dd"] * 4),
-             (4.0, 1.0, ["vss", "s", "vss", "s", "vss"], ["r"] * 4),
-             (2.0, 2.0, ["vss", "vss"], ["q"])]
-SUBSTRATE_LVT = [(2.5, 0.5, ["nn", "g"], ["g"]), (2.5, 0.5, ["fd", "q"], ["g"]),
-                 (2.5, 0.5, ["ma", "a"], ["g"])]
+             (3.25, 0.35, ["vss", "s", "vss", "s", "vss"], ["r"] * 4),
+             (2.0, 2.0, ["vss", "vss"], ["q"]),
+             (4.0, 3.75, ["vss"] * 9, ["g"] * 8)]
+SUBSTRATE_LVT = [(1.3, 1.0, ["s", "g"], ["g"]), (3.0, 0.5, ["fd", "q", "fd", "q"], ["g"] * 3),
+                 (3.0, 0.5, ["ma", "a", "ma", "a"], ["g"] * 3),
+                 (4.0, 0.5, ["mn", "nn"] * 6, ["g"] * 11)]
 SUBSTRATE_WIDTH = 4.0
 
 # sensing diode and its copies as 2.825/0.7 fingers in common centroid, lvt pfets 2/0.5
 # The fingers on g sit at the ends and in the middle, where no nfet strap to nn lies at the same x.
-MIRROR_ORDER = ["g", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "g",
-                "g", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "g"]
+MIRROR_ORDER = ["nd", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "nd",
+                "nd", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "nd"]
 MIRROR_WIDTH = 2.825
 MIRROR_LENGTH = 0.7
-SENSE_CASCODE = ["nd", "nn", "nd"]
+SENSE_CASCODE = ["nd", "nn", "nd", "nn", "nd"]
 COPY_CASCODE = ["zc", "z", "zc", "z", "zc"]
 FOLD = ["fold", "z", "fold", "z", "fold", "z", "fold", "z", "fold"]
 # second folding cascode right of the vdd bar, where no nfet strap rises into the channel
@@ -518,9 +531,9 @@ PFET_BAR_GAP = 1.87
 # An nfet strap to a shared track would short to a pfet strap at the same x that reaches a
 # lower shared track, so the mirror stays clear of xdd and xmd, and the sensing cascode clear of
 # xgr and xmn.
-CONVEYOR_TRACKS = ["vdd", "r", "q", "fd", "ma", "y", "s", "a", "u", "x", "fold", "g", "nn", "dd",
+CONVEYOR_TRACKS = ["vdd", "r", "q", "fd", "ma", "mn", "y", "s", "a", "u", "x", "fold", "g", "nn", "dd",
                    "nd", "zc", "z", "vps", "vpc"]
-CONVEYOR_PORTS = ["x", "z", "u", "q", "r", "fold", "vpc", "vps"]
+CONVEYOR_PORTS = ["x", "z", "u", "q", "r", "fold", "vpc", "vps", "g"]
 
 # divider segments of res_high_po_1p41
 # The resistor marker spans l from slot to slot. Magic trims 0.08 um off each end of it and adds
@@ -700,16 +713,15 @@ def conveyor(layout):
 
     # substrate nfets
     substrate = Row(cell, base, 1, "vss", vss_tap + RING_WIDTH / 2, tracks, vias)
-    islands = []
-    x = 0.0
-    for width, length, nets, gates in SUBSTRATE:
-        islands.append(substrate.island(x, width, length, nets, gates))
-        x = islands[-1][2] + ISLAND_GAP
     lvt = []
+    x = 0.0
     for width, length, nets, gates in SUBSTRATE_LVT:
         lvt.append(substrate.island(x, width, length, nets, gates))
         x = lvt[-1][2] + ISLAND_GAP
-    islands += lvt
+    islands = list(lvt)
+    for width, length, nets, gates in SUBSTRATE:
+        islands.append(substrate.island(x, width, length, nets, gates))
+        x = islands[-1][2] + ISLAND_GAP
     substrate_right = islands[-1][2]
     cover(cell, NSDM, islands, IMPLANT_MARGIN)
     cover(cell, LVTN, lvt, LVTN_MARGIN)
