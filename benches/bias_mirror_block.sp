@@ -15,8 +15,9 @@ vlevel mid biasr 0
 vfollow biasu mid 0
 vshift biasq mid 0
 vfold biasf mid 0
+vcascode biasg mid 0
 
-xbias vdd 0 ibias vnb vpc vps tail sink ibuf biasu biasq biasr biasf bias_mirror
+xbias vdd 0 ibias vnb vpc vps tail sink ibuf biasu biasq biasr biasf biasg bias_mirror
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 iib vdd ibias {ibias}
 cpad ibias 0 1p
-xbias vdd 0 ibias vnb vpc vps vdd vdd ibuf 0 0 vdd 0 bias_mirror
+xbias vdd 0 ibias vnb vpc vps vdd vdd ibuf 0 0 vdd 0 0 bias_mirror
 vin in mid dc 0
 xbuffer vdd 0 in out ibuf buffer
 cload out mid 2p

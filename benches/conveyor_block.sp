@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 iref vdd ibias {ibias}
 cpad ibias 0 1p
-xbias vdd 0 ibias vnb vpc vps tail sink ibuf u q r fold bias_mirror
+xbias vdd 0 ibias vnb vpc vps tail sink ibuf u q r fold g bias_mirror
 vtail tail vcm 0
 vibuf ibuf vdd 0
 
@@ -28,7 +28,7 @@ rx xs vcm 10
 vz z vcm 0
 vsink sink vcm 0
 
-xconveyor vdd 0 y x z u q r fold vpc vps conveyor
+xconveyor vdd 0 y x z u q r fold vpc vps g conveyor
 
 .control
 set num_threads=1

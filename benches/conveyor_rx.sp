@@ -9,6 +9,7 @@ ifollow vdd u {ibias/4}
 ishift vdd q {ibias/4}
 ilevel r 0 {ibias/4}
 ifold vdd fold {ibias}
+icascode vdd g {ibias/4}
 
 * cascode gate lines, one pfet diode each on a quarter of ibias as in the bias mirror
 xpcd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
@@ -28,7 +29,7 @@ rx x mid 10
 vz mid z 0
 isink z 0 {ibias}
 
-xconveyor vdd 0 y x z u q r fold vpc vps conveyor
+xconveyor vdd 0 y x z u q r fold vpc vps g conveyor
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 iib vdd ibias {ibias}
 cpad ibias 0 1p
-xbias vdd 0 ibias vnb vpc vps tail sink ibuf 0 0 vdd 0 bias_mirror
+xbias vdd 0 ibias vnb vpc vps tail sink ibuf 0 0 vdd 0 0 bias_mirror
 vsink sink vdd 0
 vibuf ibuf vdd 0
 vno no vcm dc 0

@@ -13,5 +13,7 @@ let offset = v(xdut.no) - v(vcm)
 meas tran no_offset avg offset from=18u to=20u
 let rest_offset_mv = no_offset*1e3
 print rest_offset_mv
+set width=1000
+show m : vds vdsat id > show_rest.txt
 .endc
 .end

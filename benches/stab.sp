@@ -9,7 +9,7 @@ vsrc src mid dc 0 pulse(-5m 5m 0.5u 1n 1n 1u 2u)
 * buffer alone with its load, biased by its own mirror
 iib_buffer vdd ibias_buffer {ibias}
 cpad_buffer ibias_buffer 0 1p
-xbias_buffer vdd 0 ibias_buffer vnb_buffer vpc_buffer vps_buffer vdd vdd ibuf_buffer 0 0 vdd 0 bias_mirror
+xbias_buffer vdd 0 ibias_buffer vnb_buffer vpc_buffer vps_buffer vdd vdd ibuf_buffer 0 0 vdd 0 0 bias_mirror
 vbstep bsrc mid dc 0 pulse(-5m 5m 0.5u 1n 1n 1u 2u)
 rbsrc bsrc bin 100
 xbuffer_alone vdd 0 bin bout ibuf_buffer buffer

@@ -18,7 +18,7 @@ vmid mid 0 {vdd/2}
 * bias from the section's own mirror; its pin is the cascode gate line
 iref vdd vncas dc {ibias}
 cpad vncas 0 1p
-xbias vdd 0 vncas vnb vpc vps vdd vdd vdd 0 0 vdd 0 bias_mirror
+xbias vdd 0 vncas vnb vpc vps vdd vdd vdd 0 0 vdd 0 0 bias_mirror
 
 * select levels
 vsel_high sel_high 0 {vdd}

@@ -6,8 +6,8 @@ priphase distortion split between conveyor, transconductor and buffer at the 4 M
 * section as in cells/priphase.spice, with the z line (conveyor z and bias sink) and both transconductor
 * terminals on NO brought out, so that a case can probe them or hold them off the summing node
 .subckt split_core vdd vss inp vcm no out ibias tsel tselb imon zline gmin gmout
-xbias vdd vss ibias vnb vpc vps tail zline ibuf u q r fold bias_mirror
-xconveyor vdd vss inp vcm zline u q r fold vpc vps conveyor
+xbias vdd vss ibias vnb vpc vps tail zline ibuf u q r fold g bias_mirror
+xconveyor vdd vss inp vcm zline u q r fold vpc vps g conveyor
 xgm vdd vss gmin vcm gmout tail vps transconductor
 xbuffer vdd vss no out ibuf buffer
 xtest vdd vss inp nc vcm tsel tselb imon vnb ibias test_block

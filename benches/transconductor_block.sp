@@ -18,7 +18,7 @@ voffset in vcm dc 0
 * transconductor on its own mirror, output held at mid-supply
 iref_gm vdd ibias_gm {ibias}
 cpad_gm ibias_gm 0 1p
-xbias_gm vdd 0 ibias_gm vnb_gm vpc_gm vps_gm tail_gm sink_gm ibuf_gm 0 0 vdd 0 bias_mirror
+xbias_gm vdd 0 ibias_gm vnb_gm vpc_gm vps_gm tail_gm sink_gm ibuf_gm 0 0 vdd 0 0 bias_mirror
 vsink_gm sink_gm vdd 0
 vibuf_gm ibuf_gm vdd 0
 vout out vcm 0
@@ -27,7 +27,7 @@ xgm vdd 0 in vcm out tail_gm vps_gm transconductor
 * conveyor on its own mirror for 1/Rx, wired as in the conveyor testbench
 iref_cv vdd ibias_cv {ibias}
 cpad_cv ibias_cv 0 1p
-xbias_cv vdd 0 ibias_cv vnb_cv vpc_cv vps_cv tail_cv sink_cv ibuf_cv u q r fold bias_mirror
+xbias_cv vdd 0 ibias_cv vnb_cv vpc_cv vps_cv tail_cv sink_cv ibuf_cv u q r fold g bias_mirror
 vtail_cv tail_cv vcm 0
 vibuf_cv ibuf_cv vdd 0
 vsink_cv sink_cv vcm 0
@@ -35,7 +35,7 @@ ry in y 100
 vx x xs 0
 rx xs vcm 10
 vz z vcm 0
-xconveyor vdd 0 y x z u q r fold vpc_cv vps_cv conveyor
+xconveyor vdd 0 y x z u q r fold vpc_cv vps_cv g conveyor
 
 .control
 set num_threads=1

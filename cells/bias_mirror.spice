@@ -1,4 +1,4 @@
-.subckt bias_mirror vdd vss ibias vnb vpc vps tail sink ibuf biasu biasq biasr biasf
+.subckt bias_mirror vdd vss ibias vnb vpc vps tail sink ibuf biasu biasq biasr biasf biasg
 
 * cascodes are 8/0.5 unless noted: short, because they only need a v_dsat under 0.15 V at 12.5 uA
 
@@ -66,5 +66,8 @@ xpf1 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd
 xpf2 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 xpf3 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 xpf4 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
+
+* conveyor cascode gate, one unit into a diode on the loop's source node
+xpg biasg vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 
 .ends

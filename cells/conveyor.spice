@@ -1,4 +1,4 @@
-.subckt conveyor vdd vss inp x z u q r fold vpc vps
+.subckt conveyor vdd vss inp x z u q r fold vpc vps g
 
 * divider from inp to the x port's vcm, k = 0.5, so the loop sees half the signal
 * four identical res_high_po segments a leg, 1.41 um for matching at a small count, about
@@ -29,7 +29,9 @@ xls2 vdd q r r sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58
 * gate capacitance on q, the loop's dominant pole, because the level shift adds a pole at r
 xcq vss q vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * shunt, wide so that q stays under the feed's headroom at ss_cold and 50 uA
-xmsh s r vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* short, because at 0.35 um its threshold holds q up at fast process, 105 C and 2 uA, where the
+* follower and its cascode share q - s, while w/l 37 keeps its v_dsat down at slow process and 50 uA
+xmsh s r vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * translinear level shift, two gm units at the loop current, so u sits one v_gs above y
 xma1 ma a s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -45,33 +47,42 @@ xmu2 fold u x x sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.5
 xmu3 fold u x x sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xmu4 fold u x x sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * sinking half: gate on x, source on s, closes the translinear loop with xmf
-xmn1 nn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmn2 nn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmn3 nn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xmn4 nn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmn1 mn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmn2 mn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmn3 mn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmn4 mn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* the follower's drain held at nn's level, so xmf and xmn run at one v_ds
-* xgr carries the sensing device xpnb's current into nn, so g sits one v_gs above nn, and
-* xmfc at the same current and size puts fd at nn; both bodies on vss, whose sources sit at nn
-* 2.5/0.5 keeps g's pole far above the follower loop, at 7/1.4 that loop rang near 70 MHz
-xgr g g nn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xmfc q g fd vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
-* the lower level-shift diode's drain held at nn's level the same way, so the loop's lower
-* devices run at one v_ds and the sourcing half meets the sinking half at rest; the size of
-* xmfc, whose current it carries
-xmac a g ma vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* loop drains, a step above s
+* g is a diode on s fed by a unit of its own, so the cascodes' sources sit at s plus the v_gs of
+* xgd less their own, which tracks the loop devices' v_dsat; no drain of the loop follows vdd
+* xgd at 14 times the cascodes' density sets the step: about 0.09 V at fast process, 105 C and
+* 2 uA, the most that q - s leaves the follower and its cascode, and 0.11 to 0.22 V at 20 and 50 uA
+xgd g g s vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* g held by about 1 pF of gate, because g follows s through xgd and, fed back through xmfc,
+* that path rang the follower loop near 67 MHz
+xcg1 vss g vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcg2 vss g vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcg3 vss g vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcg4 vss g vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* w/l 18 for little v_dsat, 0.5 um for little capacitance on fd inside the follower loop
+xmfc q g fd vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmac a g ma vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* the sinking half's cascode at 2.4 times lower density, so mn sits 17 to 43 mV above fd and ma
+* at the density of xmfc the cascode's v_gs swing moved the sinking half's v_ds against its
+* current, which took 2 to 3% off the dc gain and raised hd2 at tt from 0.5 to 1.3%
+xmnc1 nn g mn vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xmnc2 nn g mn vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
 
 * sinking half, sensed at nn by a low-voltage diode so that its v_ds matches the cascoded copy into z
 * pfet_01v8, because the lvt device needs only 0.09 V of v_sg at fast process and 105 C, which leaves its cascode no room
 * w/l 32 keeps v_dsat near 0.1 V at 12 uA; 22.6/0.7 doubles the area of 16/0.5 for the mirror's
 * matching, at twice the gate capacitance on nn
 xpn nd nn vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* no cascode on xpnb, because g sits one v_gs above nn, and a cascode there left the device
-* in triode at ss_cold and 50 uA
-xpnb g nn vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* cascode of the sensing diode, 4/0.5 as on the copy into z, short for little capacitance on nn and z, v_dsat 0.15 V at ss_cold and 50 uA
+xpnb nd nn vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascodes of the sensing diode, 4/0.5 as on the copy into z, short for little capacitance on nn and z, v_dsat 0.15 V at ss_cold and 50 uA
 * lvt cascodes on vps, because a pfet_01v8 cascode needs 1.4 V of v_sg at ss_cold and 50 uA
 xpnc nn vps nd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpncb nn vps nd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * copy for the sink at x, two devices as in the sensing pair; only the dc balance at vcm depends on it
 xpn2 dd nn vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpn2b dd nn vdd vdd sky130_fd_pr__pfet_01v8 w=22.6 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58

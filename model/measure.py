@@ -427,15 +427,15 @@ def subckt_devices(text, name):
 def halves_ratio(devices, netlist, prefix="m.xdut.xconveyor.", subckt="conveyor"):
     """Rest current of the x port's sourcing half over its sinking half.
 
-    The sourcing half is every device with its gate on u between fold and x, the sinking half
-    every device with its gate on x between nn and s, either way round as extraction may swap
+    The sourcing half is every device with its gate on u and one end on x, the sinking half
+    every device with its gate on x and one end on s, either way round as extraction may swap
     drain and source. Currents come from a 'show m' table, whose device names ngspice cuts short.
     """
-    halves = {"sourcing": ("u", {"fold", "x"}), "sinking": ("x", {"nn", "s"})}
+    halves = {"sourcing": ("u", "x"), "sinking": ("x", "s")}
     members = {half: [] for half in halves}
     for instance, drain, gate, source in subckt_devices(netlist, subckt):
-        for half, (pin, ends) in halves.items():
-            if gate == pin and {drain, source} == ends:
+        for half, (pin, end) in halves.items():
+            if gate == pin and end in (drain, source):
                 members[half].append(prefix + instance + ".")
     for half, names in members.items():
         if not names:

@@ -82,16 +82,24 @@ def thd(args):
     value = measure.thd_pct(time, out, f0, args.periods, args.nharm)
     extra = {f"h{order}_pct": measure.harmonic_pct(time, out, f0, args.periods, order) for order in (2, 3)}
     if args.show:
-        devices = measure.read_show(resolve(args.show))
-        netlist = resolve(args.netlist)
-        try:
-            text = netlist.read_text()
-        except OSError as error:
-            raise ValueError(f"{netlist}: cannot read ({error.strerror or error})") from error
-        extra["halves_ratio"] = measure.halves_ratio(devices, text)
+        extra["halves_ratio"] = halves_from(args.show, args.netlist)
     for name, figure in extra.items():
         print(f"{name} = {figure:.6g}")
     return value
+
+
+def halves_from(show, netlist):
+    devices = measure.read_show(resolve(show))
+    netlist = resolve(netlist)
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise ValueError(f"{netlist}: cannot read ({error.strerror or error})") from error
+    return measure.halves_ratio(devices, text)
+
+
+def halves(args):
+    return halves_from(args.show, args.netlist)
 
 
 def phase(args):
@@ -128,6 +136,7 @@ FIGURES = {
     "spur": (spur, "spur_dbc"),
     "f90": (f90, "f90_mhz"),
     "headroom": (headroom, "headroom_mv"),
+    "halves": (halves, "halves_ratio"),
 }
 
 
@@ -168,6 +177,11 @@ def parser():
     sub.add_argument("--files", nargs="+", required=True, help="tables of 'show m : vds vdsat id', relative to $SIGNOFF_DIR when set")
     sub.add_argument("--skip", nargs="*", default=[], help="parts of device names to leave out, e.g. switches in triode by design")
     sub.add_argument("--name", default="headroom_mv", help="name printed before the figure")
+
+    sub = figures.add_parser("halves", help="rest current of the x port's sourcing half over its sinking half")
+    sub.add_argument("--show", required=True, help="'show m' table at rest, relative to $SIGNOFF_DIR when set")
+    sub.add_argument("--netlist", default="cells.spice", help="netlist that names the conveyor's devices")
+    sub.add_argument("--name", default="halves_ratio", help="name printed before the figure")
     return top
 
 

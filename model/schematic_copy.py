@@ -1,7 +1,7 @@
 """Copy of the project whose drawn blocks are simulated from their cell files with the wire and
 well loads that were estimated before the core was drawn, for the schematic figures quoted
-beside the extracted ones. The nets that the scaled x port added (y, fd, g) carry estimates at
-the same rates."""
+beside the extracted ones. The nets that the scaled x port and the loop cascodes added (y, fd, g,
+mn) carry estimates at the same rates."""
 
 import re
 import shutil
@@ -15,7 +15,7 @@ ESTIMATES = {
     "conveyor": ["cwell_s s vdd 16f", "cwell_a a vdd 9f", "cwell_x x vdd 9f", "cwell_r r vdd 9f",
                  "cw_s s vss 3f", "cw_u u vss 3f", "cw_nn nn vss 3f", "cw_nd nd vss 2f",
                  "cw_dd dd vss 2f", "cw_fold fold vss 3f", "cw_q q vss 2f", "cw_r r vss 2f",
-                 "cw_y y vss 3f", "cw_fd fd vss 2f", "cw_g g vss 2f"],
+                 "cw_y y vss 3f", "cw_fd fd vss 2f", "cw_g g vss 2f", "cw_mn mn vss 2f"],
     "section_cap": ["cbottom bot vss 42f"],
     "transconductor": ["cwell_tail tail vdd 13f", "cw_d1 d1 vss 3f", "cw_tail tail vss 2f"],
 }

@@ -614,12 +614,14 @@ HALVES_NETLIST = """* test netlist
 .subckt other a b
 x1 fold u x x sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 .ends
-.subckt conveyor vdd vss inp x z u q r fold vpc vps
+.subckt conveyor vdd vss inp x z u q r fold vpc vps g
 X11 fold u x x sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
 X12 x u fold x sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
-X13 nn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
-X14 s x nn s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
+X13 mn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
+X14 s x mn s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
 X15 fd y s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
+X16 nn g mn vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.5
+X17 u u a a sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4
 .ends
 """
 
@@ -674,3 +676,17 @@ def test_cli_thd_prints_the_halves(tmp_path):
     (tmp_path / "cells.spice").unlink()
     result = run_post(*arguments, env={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0 and "thd_pct" not in result.stdout
+
+
+def test_cli_halves_alone(tmp_path):
+    (tmp_path / "show_rest.txt").write_text(show_table({11: 3e-6, 12: 3e-6, 13: 2e-6, 14: 2e-6, 16: 4e-6, 17: 3e-6}))
+    (tmp_path / "cells.spice").write_text(HALVES_NETLIST)
+    result = run_post("halves", "--show", "show_rest.txt", "--netlist", "cells.spice",
+                      env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert figure(result) == ("halves_ratio", pytest.approx(1.5))
+
+    (tmp_path / "show_rest.txt").write_text(show_table({11: 3e-6, 12: 3e-6, 16: 4e-6}))
+    result = run_post("halves", "--show", "show_rest.txt", "--netlist", "cells.spice",
+                      env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0 and "halves_ratio" not in result.stdout

@@ -6,7 +6,7 @@ vvcm vcm_drive 0 {vdd/2}
 rvcm vcm_drive vcm 10
 iib vdd ibias {ibias}
 cpad ibias 0 1p
-xbias vdd 0 ibias vnb vpc vps tail sink ibuf u q r fold bias_mirror
+xbias vdd 0 ibias vnb vpc vps tail sink ibuf u q r fold g bias_mirror
 vtail vdd tail 0
 vsink vdd sink 0
 vu u 0 0

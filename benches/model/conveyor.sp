@@ -8,7 +8,7 @@ iib vdd ibias {ibias}
 cpad ibias 0 1p
 
 * the summing-node sink of the mirror sits on z, as in the section
-xbias vdd 0 ibias vnb vpc vps tail z ibuf u q r fold bias_mirror
+xbias vdd 0 ibias vnb vpc vps tail z ibuf u q r fold g bias_mirror
 vtail vdd tail 0
 vibuf vdd ibuf 0
 
@@ -16,7 +16,7 @@ vibuf vdd ibuf 0
 vy y 0 dc {vdd/2} ac 1
 vx x vcm 0
 vz z 0 dc {vdd/2} ac 0
-xconveyor vdd 0 y x z u q r fold vpc vps conveyor
+xconveyor vdd 0 y x z u q r fold vpc vps g conveyor
 
 .control
 set num_threads=1

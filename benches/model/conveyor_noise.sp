@@ -6,7 +6,7 @@ vvcm vcm_drive 0 {vdd/2}
 rvcm vcm_drive vcm 10
 iib vdd ibias {ibias}
 cpad ibias 0 1p
-xbias vdd 0 ibias vnb vpc vps tail z ibuf u q r fold bias_mirror
+xbias vdd 0 ibias vnb vpc vps tail z ibuf u q r fold g bias_mirror
 vtail vdd tail 0
 vibuf vdd ibuf 0
 
@@ -14,7 +14,7 @@ vibuf vdd ibuf 0
 vy y 0 dc {vdd/2} ac 1
 vmid mid 0 {vdd/2}
 rsense z mid 1k noisy=0
-xconveyor vdd 0 y vcm z u q r fold vpc vps conveyor
+xconveyor vdd 0 y vcm z u q r fold vpc vps g conveyor
 
 .control
 set num_threads=1
