@@ -74,8 +74,8 @@ HALVES_CORNERS ?= tt ss_cold ff_cold
 halves:
 	@mkdir -p build/halves
 	@sed -e 's/^\.subckt conveyor /.subckt conveyor_probe /' -e '/^\.ends/d' \
-	  -e 's/^\(xmu[0-9]*\) fold /\1 foldu /' -e 's/^\(xmn[0-9]*\) nn /\1 nnm /' cells/conveyor.spice > build/halves/conveyor_probe.spice
-	@printf '%s\n' 'vmeas_u fold foldu 0' 'vmeas_n nn nnm 0' 'iinj_u fold x dc 0 ac {inj_u}' 'iinj_n nn s dc 0 ac {inj_n}' '.ends' >> build/halves/conveyor_probe.spice
+	  -e 's/^\(xmu[0-9]*\) fold /\1 foldu /' -e 's/^\(xmn[0-9]*\) mn /\1 mnm /' cells/conveyor.spice > build/halves/conveyor_probe.spice
+	@printf '%s\n' 'vmeas_u fold foldu 0' 'vmeas_n mn mnm 0' 'iinj_u fold x dc 0 ac {inj_u}' 'iinj_n mn s dc 0 ac {inj_n}' '.ends' >> build/halves/conveyor_probe.spice
 	@printf '%s\n' 'include = "signoff/priphase.toml"' '[[bench]]' 'name = "conveyor_halves"' 'deck = "benches/conveyor_halves.sp"' > build/halves/halves.toml
 	@for corner in $(HALVES_CORNERS); do \
 	  rm -rf build/halves/$$corner; \

@@ -16,8 +16,8 @@ vsrc_p src_p vcm_drive_p dc 0 sin(0 {amp} {fsig})
 rsrc_p src_p inp_p 100
 iib_p vdd ibias_p {ibias}
 cpad_p ibias_p 0 1p
-xbias_p vdd 0 ibias_p vnb_p vpc_p vps_p tail_p sink_p ibuf_p u_p q_p r_p fold_p bias_mirror
-xprobe vdd 0 inp_p vcm_p z_p u_p q_p r_p fold_p vpc_p vps_p conveyor_probe
+xbias_p vdd 0 ibias_p vnb_p vpc_p vps_p tail_p sink_p ibuf_p u_p q_p r_p fold_p g_p bias_mirror
+xprobe vdd 0 inp_p vcm_p z_p u_p q_p r_p fold_p vpc_p vps_p g_p conveyor_probe
 xgm_p vdd 0 vcm_p vcm_p vcm_p tail_p vps_p transconductor
 xtest_p vdd 0 inp_p nc_p vcm_p 0 vdd imon_p vnb_p ibias_p test_block
 rimon_p imon_p vcm_p 1meg
@@ -71,7 +71,7 @@ op
 let iu_rest_ua = 1e6*i(v.xprobe.vmeas_u)
 let in_rest_ua = 1e6*i(v.xprobe.vmeas_n)
 let vds_u_mv = 1e3*(v(fold_p) - v(vcm_p))
-let vds_n_mv = 1e3*(v(xprobe.nn) - v(xprobe.s))
+let vds_n_mv = 1e3*(v(xprobe.mn) - v(xprobe.s))
 print iu_rest_ua in_rest_ua vds_u_mv vds_n_mv
 
 * gain of each half into z, current injected across the half alone

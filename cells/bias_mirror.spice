@@ -77,7 +77,4 @@ xpf6 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd
 * conveyor cascode gate, one unit into a diode on the loop's source node
 xpg biasg vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 
-* conveyor cascode gate, one unit into a diode on the loop's source node
-xpg biasg vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
-
 .ends
