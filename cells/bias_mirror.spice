@@ -77,4 +77,11 @@ xpf6 biasf vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd
 * conveyor cascode gate, one unit into a diode on the loop's source node
 xpg biasg vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=193.74 ps=193.74
 
+* start-up kick
+* k stays low while the pmos line is off, and the kick pulls vpb down meanwhile; once the line
+* conducts, the quarter unit on vpb outruns the eighth unit on vnb, k rises and the kick is off
+xsp k vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsn k vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick vss k vpb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends

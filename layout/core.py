@@ -367,12 +367,16 @@ CASCODE_LENGTH = 0.5
 
 # single lvt pmos after the units (width, length, source, drain, gate)
 SINGLES = [(8.0, 0.5, "pd", "vpb", "vpc"), (2.0, 2.0, "vdd", "vpc", "vpc"),
-           (1.0, 1.0, "vdd", "vps", "vps")]
+           (1.0, 1.0, "vdd", "vps", "vps"), (24.0, 6.0, "vdd", "k", "vpb"),
+           (2.0, 0.5, "vpb", "vss", "k")]
+
+# start-up kick's nmos, regular threshold, after the cascodes (width, length, source, drain, gate)
+KICK_NMOS = (2.0, 2.0, "vss", "k", "vnb")
 
 # channel tracks from the nmos side up, the nets that both rows reach in the middle
 # Straps of the single pmos to vpc and vps would short to the cascode strap to vpb at the
 # same x, so the singles must stay clear of the cascodes in x.
-TRACKS = ["vnb", "tail", "sinkc", "sink", "biasr", "nb", "nfd", "ibuf", "ibias", "vps", "vpc",
+TRACKS = ["vnb", "tail", "sinkc", "sink", "biasr", "nb", "nfd", "ibuf", "ibias", "vss", "k", "vps", "vpc",
           "vpb", "pd", "biasq", "biasf", "biasu", "biasg"]
 PORTS = ["ibias", "vnb", "vpc", "vps", "tail", "sink", "ibuf", "biasu", "biasq", "biasr", "biasf",
          "biasg"]
@@ -421,10 +425,15 @@ def bias_mirror(layout):
         gates = ["ibias"] * (len(nets) - 1)
         cascodes.append(nmos.island(x, NMOS_WIDTH, CASCODE_LENGTH, nets, gates))
         x = cascodes[-1][2] + ISLAND_GAP
-    nmos_right = cascodes[-1][2]
+    width, length, source, drain, gate = KICK_NMOS
+    kick = nmos.island(x, width, length, [source, drain], [gate])
+    # the vss track rises from the rail beyond the kick's nmos
+    column = kick[2] + ISLAND_GAP
+    riser(nmos, column, nmos.rail_centre, "vss")
+    nmos_right = column + ISLAND_GAP
 
     # implants, taps and well
-    cover(cell, NSDM, [unit_row] + cascodes, IMPLANT_MARGIN)
+    cover(cell, NSDM, [unit_row] + cascodes + [kick], IMPLANT_MARGIN)
     cover(cell, LVTN, cascodes, LVTN_MARGIN)
     cover(cell, PSDM, lvt, IMPLANT_MARGIN)
     cover(cell, LVTN, lvt, LVTN_MARGIN)
