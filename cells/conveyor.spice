@@ -67,11 +67,11 @@ xcg4 vss g vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.75 ad=2.32 as=2.32 pd=16.58 p
 * w/l 18 for little v_dsat, 0.5 um for little capacitance on fd inside the follower loop
 xmfc q g fd vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xmac a g ma vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* the sinking half's cascode at 2.4 times lower density, so mn sits 17 to 43 mV above fd and ma
+* the sinking half's cascode at 3.3 times lower density, so mn sits a little above fd and ma
 * at the density of xmfc the cascode's v_gs swing moved the sinking half's v_ds against its
 * current, which took 2 to 3% off the dc gain and raised hd2 at tt from 0.5 to 1.3%
-xmnc1 nn g mn vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmnc2 nn g mn vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.5 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xmnc1 nn g mn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmnc2 nn g mn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * sinking half, sensed at nn by a low-voltage diode so that its v_ds matches the cascoded copy into z
 * pfet_01v8, because the lvt device needs only 0.09 V of v_sg at fast process and 105 C, which leaves its cascode no room

@@ -370,8 +370,9 @@ SINGLES = [(8.0, 0.5, "pd", "vpb", "vpc"), (2.0, 2.0, "vdd", "vpc", "vpc"),
            (1.0, 1.0, "vdd", "vps", "vps"), (24.0, 6.0, "vdd", "k", "vpb"),
            (2.0, 0.5, "vpb", "vss", "k")]
 
-# start-up kick's nmos, regular threshold, after the cascodes (width, length, source, drain, gate)
-KICK_NMOS = (2.0, 2.0, "vss", "k", "vnb")
+# gate capacitor of the start-up kick's node, regular threshold, after the cascodes
+# (width, length, source, drain, gate)
+KICK_NMOS = (4.0, 4.0, "vss", "vss", "k")
 
 # channel tracks from the nmos side up, the nets that both rows reach in the middle
 # Straps of the single pmos to vpc and vps would short to the cascode strap to vpb at the
@@ -427,7 +428,7 @@ def bias_mirror(layout):
         x = cascodes[-1][2] + ISLAND_GAP
     width, length, source, drain, gate = KICK_NMOS
     kick = nmos.island(x, width, length, [source, drain], [gate])
-    # the vss track rises from the rail beyond the kick's nmos
+    # the vss track rises from the rail beyond the kick's capacitor
     column = kick[2] + ISLAND_GAP
     riser(nmos, column, nmos.rail_centre, "vss")
     nmos_right = column + ISLAND_GAP
@@ -514,7 +515,7 @@ SUBSTRATE = [(4.0, 1.0, ["dd", "vss", "x", "vss", "dd"], ["dd"] * 4),
              (4.0, 3.75, ["vss"] * 9, ["g"] * 8)]
 SUBSTRATE_LVT = [(1.3, 1.0, ["s", "g"], ["g"]), (3.0, 0.5, ["fd", "q", "fd", "q"], ["g"] * 3),
                  (3.0, 0.5, ["ma", "a", "ma", "a"], ["g"] * 3),
-                 (4.0, 0.5, ["mn", "nn"] * 6, ["g"] * 11)]
+                 (4.0, 0.5, ["mn", "nn"] * 8, ["g"] * 15)]
 SUBSTRATE_WIDTH = 4.0
 
 # sensing diode and its copies as 2.825/0.7 fingers in common centroid, lvt pfets 2/0.5
