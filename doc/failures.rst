@@ -397,6 +397,77 @@ ramp. Filters of 50 to 200 kOhm with 2 to 5 pF (ideal elements, psrr bench) lowe
 rejection at 20 uA further, to 24 to 32 dB, because the delayed ripple on the follower's drain
 no longer cancels the ripple on nn. The rows rest_offset and psrr are listed.
 
+Loop drains on a gate above s
+-----------------------------
+
+The cascodes of the doubled x port (previous entry) took their gate from nn, so the loop's
+drains sat at nn wherever q and a allowed it, and in triode where they did not. The loop's drains
+now sit a step above the loop's source node s, on a gate of their own (doc/, scaled x port,
+loop drains above s). Every figure in this entry is from the schematic. "Operating-point scan"
+and "ac probe" name two decks of the section and its fixture that were run while designing and
+are not kept in the project. The scan takes the operating point at VCM and at +-50 mV on the
+source, as the headroom bench does, at the five corners and 2, 10, 20 and 50 uA. The probe reads
+NO against INP at 10 kHz, and NO and OUT against VDD at 1 MHz.
+
+The common drain level D must lie above s by the V_DSAT of the follower, the diode and the
+sinking half, and below q, a and nn by the V_DSAT of their cascodes. At the input's +-50 mV that
+leaves D - s between 66 and 93 mV at ff_hot and 2 uA, where q sits only 0.18 V above s, and
+between 113 and 179 mV at ss_cold and 50 uA, where nn sits 0.26 V above s. At every other point
+the window is at least 99 mV wide (operating-point scan, built design). q - s spans 0.18 V
+(ff_hot, 2 uA) to 1.28 V (ss_cold, 50 uA), so no gate that follows q can serve both ends. The
+step therefore follows s and tracks the loop devices' V_DSAT.
+
+Nine attempts were made.
+
+1. One gate g, a diode xgd on s fed by a unit of its own, the three cascodes at 10/0.5 with
+   their bodies on s and no capacitor on g. The follower loop oscillated near 67 MHz: the rest
+   bench read -56 mV at tt and 20 uA and -54 mV at ff_cold and 20 uA, and the loop gain, taken
+   with a 1 V ac source in series with the level shift's gate (ac probe), had a phase margin of
+   -11 to +20 degrees. g follows s through xgd, and through the follower's cascode that is
+   positive feedback. With the cascodes at 2.5/0.5 the rest bench read -52 mV at ff_cold and
+   20 uA.
+2. The same with the cascodes' bodies on VSS: phase margin -11 to +19 degrees. About 1 pF on g
+   (ideal, then four nfet_01v8 gates of 5/6) gave 22 to 39 degrees against 13.5 to 38 degrees
+   before. Taken.
+3. Attempt 2 with the sinking half's cascode at the follower's density. NO rested within -5.4
+   to +3.8 mV, but the cascode's V_GS swing moved the sinking half's V_DS against its current:
+   the DC gain fell 2 to 3%, flat_ends_min read -1.165 dB at ss_hot and 50 uA, and THD at tt
+   read 1.65% with 1.26% of second harmonic (ac and thd benches). Not taken.
+4. The sinking half's cascode on a second gate, a diode fed by a pfet copy of the sensing
+   diode, so that its source follows the sinking current. The drains met within 25 mV and the
+   ac rows were met, but THD read 1.38% at tt and 1.98% at ss_cold, above the 1.33% and 1.88%
+   of before (thd bench). A copy with a fixed part beside it (two fifths to three quarters of
+   the current tracking) traded the two. The size that met THD at ss_cold (1.85%) read
+   -1.04 dB for flat_ends_min at ss_hot and 50 uA, and the sizes that met flat_ends_min read
+   1.88 to 1.97% at ss_cold (ac and thd benches). Not taken.
+5. Every cascode at 18/0.5. The loop devices sat at their V_DSAT and NO/INP read 0.842 at
+   ss_hot and 50 uA against 0.919 before (ac probe). Not taken.
+6. The diode's body on s and the cascodes' on VSS, which lowers the step where s sits high. The
+   step fell to 33 mV at ff_hot and 2 uA and NO rested 9.6 mV high there (operating-point scan).
+   Not taken.
+7. The cascodes at 0.3 um. fd and mn parted by 26 mV at ff_hot and 2 uA and NO rested up to
+   9.7 mV high (operating-point scan). Not taken.
+8. The shunt at 16/1, 12/0.5, 18/0.5 and 20/0.5 with the extra unit on s. At 16/1 it went
+   10 to 23 mV into triode at ss_cold and ss_hot and 50 uA. At 20/0.5 q fell at ff_hot and
+   2 uA and left the follower's cascode 10 mV in triode (operating-point scan), and at 18/0.5
+   flat_ends_min read -1.010 dB at ss_hot and 50 uA (ac bench). 13/0.35 holds both. Taken.
+9. The second sensing device into g through xgr as before, with the new cascodes on a gate of
+   their own. NO/INP read 0.5% lower than with both sensing devices in the diode (ac probe,
+   ss_cold, 50 uA). Not taken.
+
+The sinking half's cascode is 2.4 times wider than the follower's at its current, so mn sits
+17 to 43 mV above fd and ma. That lowers the halves' ratio at 50 uA by up to 2.4% (ff_hot),
+brings THD under its earlier figure at every corner and holds the flat rows. NO rests within
+-4.1 and +6.5 mV at every corner and at ff_hot carried to 1.62 V (rest bench), and every loop
+device and cascode is saturated at 2 to 50 uA with the input at VCM and +-50 mV. The least
+margin is 2 mV, on the follower's cascode at ff_hot and 2 uA, where q leaves no more (headroom
+bench at the five corners).
+
+Supply rejection at OUT fell at ff_hot, from 41.8 to 39.0 dB at 2 uA and from 59.6 to 46.3 dB
+at 20 uA, and rose at every other corner at 2 and 20 uA (psrr bench). The summing node itself
+is cleaner, -48.8 dB against -38.4 dB at ff_hot and 2 uA (ac probe). The earlier figures at
+ff_hot came from ripple on NO, through g and nn, that cancelled the buffer's own.
+
 Pair fingers against the x port's
 ---------------------------------
 

@@ -39,8 +39,10 @@ Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40
 (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 105 C).
 
 The conveyor takes its y input from a divider of ratio 0.5 and runs its x port at twice the
-current of the loop at the same current density, and the follower, the sinking half and the
-lower level-shift diode of its translinear loop run at one drain voltage (doc/, scaled x port).
+current of the loop at the same current density. The follower and the lower level-shift diode
+of its translinear loop run at one drain voltage a step above the loop's source node, set by a
+cascode gate of their own, and the sinking half runs 17 to 43 mV above them (doc/, scaled x
+port).
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
@@ -88,8 +90,8 @@ from ngspice's device table and the netlist that names the conveyor's devices):
 | ff_hot | 1.03, 0.49, 0.91 | +3.8 | 0.99 |
 
 These are extracted figures from the thd bench of `signoff run`, NO at rest from its operating
-point at the bias it found. NO rests within 3 mV of VCM at tt, ss_hot and ff_cold but not at
-ss_cold and ff_hot. Most of what remains is the transconductor's own offset: with an ideal
+point at the bias it found. The rest bench prints the same ratio, with no row, at each of its
+points. NO rests within 3 mV of VCM at tt, ss_hot and ff_cold but not at ss_cold and ff_hot. Most of what remains is the transconductor's own offset: with an ideal
 conveyor NO rests at -4.4 mV at ss_cold (doc/, distortion split). The schematic run ends in
 SIGNOFF FAIL, because flat_ends_min, which is listed for the extracted core, is met on the
 schematic (-0.98 dB) and signoff then asks for its pending row to be removed.
