@@ -91,8 +91,9 @@ from ngspice's device table and the netlist that names the conveyor's devices):
 
 These are extracted figures from the thd bench of `signoff run`, NO at rest from its operating
 point at the bias it found. The rest bench prints the same ratio, with no row, at each of its
-points. NO rests within 3 mV of VCM at tt, ss_hot and ff_cold but not at ss_cold and ff_hot. Most of what remains is the transconductor's own offset: with an ideal
-conveyor NO rests at -4.4 mV at ss_cold (doc/, distortion split). The schematic run ends in
+points. NO rests within 3 mV of VCM at tt, ss_hot and ff_cold but not at ss_cold and ff_hot.
+Most of what remains is the transconductor's own offset: with an ideal conveyor NO rests at
+-4.4 mV at ss_cold (doc/, distortion split). The schematic run ends in
 SIGNOFF FAIL, because flat_ends_min, which is listed for the extracted core, is met on the
 schematic (-0.98 dB) and signoff then asks for its pending row to be removed.
 
