@@ -519,7 +519,6 @@ SUBSTRATE_LVT = [(1.3, 1.0, ["s", "g"], ["g"]), (3.0, 0.5, ["fd", "q", "fd", "q"
 SUBSTRATE_WIDTH = 4.0
 
 # sensing diode and its copies as 2.825/0.7 fingers in common centroid, lvt pfets 2/0.5
-# The fingers on g sit at the ends and in the middle, where no nfet strap to nn lies at the same x.
 MIRROR_ORDER = ["nd", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "nd",
                 "nd", "dd", "zc", "zc", "dd", "nd", "nd", "dd", "zc", "zc", "dd", "nd"]
 MIRROR_WIDTH = 2.825
