@@ -80,9 +80,11 @@ xpg biasg vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=6 ad=27.84 as=27.84 pd=
 * start-up kick
 * a supply ramp leaves k low while the pmos line is off, so the kick pulls vpb down; once the line
 * conducts, the sensor charges k to vdd and the kick is off, and at rest neither carries current
-xsp k vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* small sensor, because its gate load on vpb, bootstrapped to vdd, cost 2 to 4 dB of the ripple at
+* the summing node at 2 uA; kick 2/1, because at 2/0.5 NO rose 0.33 V at ff_hot after the ramp
+xsp k vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * holds k low against the sensor's drain junction while vdd ramps
-xck vss k vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xkick vss k vpb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck vss k vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick vss k vpb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends

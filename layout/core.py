@@ -367,12 +367,12 @@ CASCODE_LENGTH = 0.5
 
 # single lvt pmos after the units (width, length, source, drain, gate)
 SINGLES = [(8.0, 0.5, "pd", "vpb", "vpc"), (2.0, 2.0, "vdd", "vpc", "vpc"),
-           (1.0, 1.0, "vdd", "vps", "vps"), (24.0, 6.0, "vdd", "k", "vpb"),
-           (2.0, 0.5, "vpb", "vss", "k")]
+           (1.0, 1.0, "vdd", "vps", "vps"), (2.0, 6.0, "vdd", "k", "vpb"),
+           (2.0, 1.0, "vpb", "vss", "k")]
 
 # gate capacitor of the start-up kick's node, regular threshold, after the cascodes
 # (width, length, source, drain, gate)
-KICK_NMOS = (4.0, 4.0, "vss", "vss", "k")
+KICK_NMOS = (2.0, 2.0, "vss", "vss", "k")
 
 # channel tracks from the nmos side up, the nets that both rows reach in the middle
 # Straps of the single pmos to vpc and vps would short to the cascode strap to vpb at the
