@@ -439,3 +439,122 @@ cells committed with this table.
        12.5 mV high (rest bench), over the rest_offset row, which is listed. Longer sensing
        devices would lower nn at ff_hot but take room from the sinking half at ss_cold, and
        were not tried.
+
+Review of the drawn scaled x port
+---------------------------------
+
+The drawn core with the scaled x port was read as netlists and run at the five corners, with a
+probe of the 1 MHz ripple on inner nodes (E1 to E6). The dispositions name the runs made on the
+cells committed with this table: ``signoff run`` for the extracted core, ``make supply-split``
+for the path table (schematic, doc/, supply-path split), ``make thd-split`` for the distortion
+split.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 55
+
+   * - Id
+     - Failing case
+     - Severity
+     - Disposition
+   * - E1
+     - Supply rejection at 50 uA fell to 22.7 dB at ss_hot, and NO itself carried -25.1 dB of
+       the ripple there, -34.7 dB at ss_cold and 50 uA and -35.5 dB at ff_hot and 2 uA. The u
+       feed, with 0.23 V of V_SD at ss_hot, sets the ripple at 50 uA.
+     - serious
+     - Open in part. The paths were split at all fifteen points (``make supply-split``, before
+       and after pages). g no longer follows VDD: the loop's drains sit on a gate above s, and
+       g's share at 50 uA fell from -37 to -39 dB to -75 to -82 dB. The x port passes only the
+       difference of the u and q feeds' fractional ripples, and at 50 uA the u feed's V_SD is
+       VDD/2 less the x port's V_GS by construction, 0.17 V at ss_cold, so no cascode fits
+       above u. Three attempts on the feeds are in the design failures (supply rejection of the
+       feeds at 50 uA). NO reads -25.4 dB at ss_hot and -35.7 dB at ss_cold at 50 uA, -35.6 to
+       -37.1 dB at 2 uA and -40.0 to -43.6 dB at 20 uA (psrr bench, no_ripple_db, extracted
+       core). The psrr row at OUT is met at 2 and 20 uA and listed at 50 uA.
+   * - E2
+     - The follower's and the diode's cascodes ran in triode at ff_hot and 2 uA, and NO rested
+       12.5 mV from VCM there, over the rest_offset row.
+     - serious
+     - Held. Every loop drain sits a step above s on a gate of its own (doc/, loop cascodes on
+       a gate above s), the sinking half is cascoded to the same level, and a start-up kick
+       brings the pmos line up in time. NO rests within 8.6 mV of VCM at 2, 20 and 50 uA at
+       every corner and at ff_hot carried to 1.62 V (rest bench, extracted core), and the
+       rest_offset row is met again. Every conveyor device is saturated. The halves' ratio is
+       within 3% at 2 uA but reads 0.90 to 0.97 at 20 and 50 uA, because the u feed sits near
+       triode at 50 uA and the sinking half's drain sits above the others (rest bench,
+       halves_ratio).
+   * - E3
+     - The conveyor alone gave 0.79% of THD at ff_cold, 0.72% second harmonic, against 0.6%.
+     - moderate
+     - Held. The fold, not a gain difference of the halves, carried the second harmonic (doc/,
+       distortion split, second harmonic at the fold). Six fold units and a second folding
+       cascode bring the conveyor alone to 0.59% at ff_cold and 0.42% at ss_cold (``make
+       thd-split``, extracted core, before the loop cascodes; the page gives the figures of
+       this design).
+   * - E4
+     - flat_ends_min at ff_hot and 2 uA reads -1.02 dB, not split.
+     - moderate
+     - Open. It reads -1.04 dB on this design (ac bench, extracted core). The buffer is
+       replaced next, which changes this loss, so it was not split here.
+   * - E5
+     - The pending reason for psrr named the buffer alone.
+     - minor
+     - Held. The pending reasons follow the split on this design.
+   * - E6
+     - Noise has less room than planned: 251 uVrms at ff_hot and 20 uA.
+     - minor
+     - Open. The fold repair adds two fold and two sink units, and noise reads 274 uVrms at
+       ff_hot (noise bench, extracted core), under 300 uVrms. The pair's divider is sized next.
+
+Review of the loop cascodes
+---------------------------
+
+The design note of the loop cascodes (doc/, loop cascodes on a gate above s) had one review
+pass with only the specification and that note and small device decks of its own, with 300 to
+400 mismatch samples of the kit's models. The dispositions name runs of this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 55
+
+   * - Id
+     - Failing case
+     - Severity
+     - Disposition
+   * - F1
+     - At ff_hot and 2 uA q sits 0.18 V above s and the step has a floor of about 0.09 V, so
+       the follower's cascode keeps a mean of 33 mV of margin in the review's rebuild, and 1.5
+       to 3% of mismatch samples fall under 25 mV. xgd's 1.3 um2 alone gives 4.8 mV of sigma.
+     - moderate
+     - Open. The headroom bench reads 2.8 mV on that cascode at ff_hot and 2 uA with the input
+       at +-50 mV (schematic), positive but under the headroom row's 50 mV, which stays listed.
+       A larger xgd at a lower density ratio lowers the step's spread but raises its floor,
+       which this q does not leave room for; the shunt's short channel did not lift q by
+       itself (the review found 0.472 against 0.477 V of V_GS at 2 uA).
+   * - F2
+     - At ss_cold and 50 uA nn sits 0.26 V above s, and the sinking half's cascode keeps about
+       25 mV in the review's rebuild, under 25 mV in 43 to 49% of samples.
+     - moderate
+     - Open. With the cascode at 30/0.5 for the DC gain at 50 uA (design failures, loop drains
+       on a gate above s) it keeps 5.5 mV at ss_cold and 50 uA (headroom bench, schematic). The
+       cascode at the follower's density, which the review proposes, was tried and lowered the
+       DC gain at ss_hot and 50 uA to -1.165 dB and raised THD at tt to 1.65%.
+   * - F3
+     - The sinking half's drain sits 36 to 45 mV above the follower's at ff_hot and 2 uA, so it
+       carries 4 to 6% more current, over the 3% ratio of the halves.
+     - moderate
+     - Held in part. The rest bench reads a halves' ratio of 0.97 to 1.01 at 2 uA at every
+       corner (extracted core), and NO rests within 8.6 mV of VCM. At 20 and 50 uA the ratio
+       reads 0.90 to 0.97, listed in the review of the drawn scaled x port (E2).
+   * - F4
+     - A 0.1 us supply ramp at ff_hot and 2 uA makes the kick pull the unit current to 5.4
+       times its final value, and vpb dips 167 mV below its rest.
+     - minor
+     - Held. The kick is now 2/1 and its sensor 2/6 (design failures, slow start at 2 uA): NO
+       rises 52 mV at ff_hot after the rest bench's 2 us ramp, against 0.33 V with the kick at
+       2/0.5. A ramp of 0.1 us was not run.
+
+Found sound in the review: the density ratios, the step's lower bound at ss_cold and 50 uA, the
+room above the cascodes at q and a at ss_cold, the kick's leakage when off (0.34 nA at ff_hot),
+and the capacitance on g. The review did not run the cells, so the loop's stability rests on the
+stab bench (13.6% at worst) and the rest bench's settling.

@@ -402,8 +402,8 @@ Loop drains on a gate above s
 
 The cascodes of the doubled x port (previous entry) took their gate from nn, so the loop's
 drains sat at nn wherever q and a allowed it, and in triode where they did not. The loop's drains
-now sit a step above the loop's source node s, on a gate of their own (doc/, scaled x port,
-loop drains above s). Every figure in this entry is from the schematic. "Operating-point scan"
+now sit a step above the loop's source node s, on a gate of their own (doc/, loop cascodes on a gate
+above s). Every figure in this entry is from the schematic. "Operating-point scan"
 and "ac probe" name two decks of the section and its fixture that were run while designing and
 are not kept in the project. The scan takes the operating point at VCM and at +-50 mV on the
 source, as the headroom bench does, at the five corners and 2, 10, 20 and 50 uA. The probe reads
@@ -468,6 +468,17 @@ at 20 uA, and rose at every other corner at 2 and 20 uA (psrr bench). The summin
 is cleaner, -48.8 dB against -38.4 dB at ff_hot and 2 uA (ac probe). The earlier figures at
 ff_hot came from ripple on NO, through g and nn, that cancelled the buffer's own.
 
+On the drawn core, with the fold repair of the distortion split (doc/, distortion split, second
+harmonic at the fold) beside it, the DC gain at ss_hot and 50 uA read -1.028 dB, under the
+flat_ends_min row, which the 50 uA end had met at -0.92 dB (ac bench, extracted core). The
+loop's drains now sit 0.17 to 0.26 V above s at 50 uA where they sat at nn before, and the
+sinking half's cascode had 75 mV of V_DS at ss_cold, so the x port's conductance fell. The
+sinking half's cascode is now two 30/0.5 devices, 3.3 times below the follower's cascode in
+density, which raises mn and gives the sinking half more room: -0.986 dB at ss_hot and
+-0.97 dB at ss_cold and 50 uA (ac bench, extracted core), with 5.5 mV of V_DS - V_DSAT left on
+that cascode at ss_cold and 50 uA (headroom bench, schematic). The four gate capacitors on g are
+drawn as 8/3.75, two 4 um fingers each, the area of 5/6 in a row of 4 um devices.
+
 Pair fingers against the x port's
 ---------------------------------
 
@@ -506,3 +517,64 @@ The 50 uA end is met. At the 2 uA end the gain reads -1.02 dB at 19 MHz at ff_ho
 -0.92 dB before. There f90 is 0.68 MHz, so at 20 MHz the signal passes through C. The
 doubled copies and cascodes on NO and the buffer's own pole at 2 uA are the likely causes, but
 the roll-off was not split, and the row is listed with -1.02 dB.
+
+Slow start at 2 uA
+------------------
+
+With the loop cascodes and the fold repair the rest bench read -11.1 mV at ss_cold and 2 uA
+(schematic) and -12.5 mV on the extracted core, while the operating point of the same cells put
+NO 3.9 mV from VCM. The section had not settled 18 us after the supply ramp: NO sat 0.78 V under
+VCM until about 12 us and was still 0.28 V under it at 17 us. The pmos gate line vpb carries
+about 46 pF of gate (ten 96/6 units) and starts from VDD, pulled down only by its diode's feed of
+IBIAS/4, 0.5 uA at 2 uA; the new g unit and the two fold units added 30% to that load, and the
+six sink units pull NO down while the fold is still off. Without the new devices the section
+settled by about 14 us (rest bench with the waveform probed, schematic). A start-up kick now
+pulls vpb down while a node k, held low through the ramp by a small gate capacitor, has not been
+charged by a sensor on vpb. It carries no current at rest. With the sensor at 24/6 and the
+kick at 2/0.5 NO settled by 6 us, but the sensor's gate on vpb cost 2 to 4 dB of the summing
+node's ripple at 2 uA (psrr bench, no_ripple_db) and NO rose 0.33 V at ff_hot before settling.
+A kick at 1/2 left NO 0.44 V low at 12 us at ss_cold. The sensor is 2/6, the capacitor 2/2 and
+the kick 2/1: NO is within 16 mV of its rest 12 us after the ramp at ss_cold and 2 uA and rises
+52 mV at ff_hot (rest bench, schematic).
+
+Supply rejection of the feeds at 50 uA
+--------------------------------------
+
+At 50 uA on the slow corners the ripple at the summing node comes from the feeds of the level
+shift (u) and of the flipped follower (q), both pfet_01v8_lvt 96/6 on the vpb line. The x port
+passes only the difference of their fractional ripples: a common change of both currents moves
+both halves of the class-AB port alike and cancels in z. At 2 and 20 uA both feeds sit in
+saturation at similar V_SD and cancel well. At 50 uA they do not, because u sits one x-port V_GS
+above VCM, which leaves its feed VDD/2 - V_GS, 0.167 V at ss_cold and 0.227 V at ss_hot, while
+the q feed keeps 0.196 and 0.309 V (psrr bench operating points, schematic). A 96/6 feed at
+12.5 uA has 7.0 uS of output conductance at 0.227 V and ss_hot, and 2.0 uS at 0.309 V (a device
+deck run while designing, not kept). The summing node reads -24.3 dB at ss_hot and -30.8 dB at
+ss_cold at 50 uA against the target of -40 dB (psrr bench, no_ripple_db, schematic). Three
+attempts were made on the schematic.
+
+1. The u and q feeds at 384/6 on a line of their own, which lowers their V_DSAT. The output
+   conductance at 0.227 V and ss_hot falls only to 2.3 uS (device deck), and the summing node
+   read -34.6 dB at ss_hot and -48.7 dB at ss_cold at 50 uA. But the feeds' drain capacitance
+   grew four times and no longer cancelled at 2 uA: the summing node at ff_cold and 2 uA went
+   from -60.3 dB to -44.2 dB, and supply rejection at OUT at 2 uA fell to 33.98 dB at ff_cold,
+   under the 34 dB that the row meets today, and the new line's cascode left its headroom at
+   -440 mV at ff_hot and 50 uA (psrr and headroom benches). Not taken.
+2. A loop that holds the u feed's current at a clean nmos reference: a copy of the lower
+   level-shift diode senses the stack current, a pmos mirror compares it with an nmos sink, and
+   the difference drives the feed's gate. The u feed then passes almost no ripple, but the q
+   feed's ripple, which the u feed had cancelled, now stands alone: -21.2 dB at ss_cold and
+   -27.9 dB at ss_hot at 50 uA, and -31.9 dB at ff_hot and 20 uA (psrr bench). The q feed cannot
+   take the same loop, because the flipped follower needs a feed of high impedance at q: a loop
+   that held the follower's current would cancel the follower's own response. Not taken.
+3. Self-cascoded feeds (a long device at the supply and a wide short one at the drain, one
+   gate). Near triode a composite device behaves like one long device: 96/5 with 384/1 gave
+   6.8 uS at 0.227 V and ss_hot against 7.0 uS for 96/6 (device deck). Not taken.
+
+With both feeds taken from an ideal clean supply the summing node still reads -37.4 dB at ss_cold
+and 50 uA and -36.5 dB at ff_hot and 2 uA (a probe deck of the section with both feeds' sources
+and gates substituted, run while designing and not kept), so the feeds are
+not the only paths there (doc/, supply-path split). At 50 uA and the slow corners the u feed's
+V_SD is VDD/2 less the x port's V_GS by construction, so no cascode fits above u, and a single
+device passes a ripple that the x port multiplies by four. The psrr row stays listed at 50 uA.
+With the loop cascodes of the previous entries the summing node reads -25.4 dB at ss_hot and
+-35.7 dB at ss_cold at 50 uA (psrr bench, no_ripple_db, extracted core).

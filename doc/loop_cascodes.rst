@@ -62,9 +62,11 @@ Circuit
        which tracks the loop devices' V_DSAT: about 0.09 V at ff_hot and 2 uA and 0.11 to
        0.22 V at 20 and 50 uA. Four nfet_01v8 gates, 8/3.75 each (about 1 pF), hold g.
    * - Cascodes
-     - xmfc (follower, q over fd) and xmac (diode, a over ma), nfet_01v8_lvt 9/0.5 at J. The
-       sinking half gets xmnc, two 22/0.5 devices at 2J from nn to its new drain node mn, at
-       2.4 times lower density, so mn sits 17 to 43 mV above fd and ma. All bodies on VSS.
+     - xmfc (follower, q over fd) and xmac (diode, a over ma), nfet_01v8_lvt 9/0.5 at J. W/L
+       18 keeps their V_DSAT low, and the short channel keeps capacitance off fd, which lies
+       inside the follower loop. The sinking half gets xmnc, two 30/0.5 devices at 2J from nn to
+       its new drain node mn, at 3.3 times lower density, so mn sits a little above fd and ma
+       and the cascode's V_GS swings little with the sinking current. All bodies on VSS.
    * - Sensing device into g
      - The second sensing device xpnb, which fed g, now adds to the sensing diode through a
        second cascode xpncb (pfet_01v8_lvt 4/0.5), so nn again takes the whole sensed current.
@@ -72,10 +74,11 @@ Circuit
      - xmsh nfet_01v8 13/0.35 in place of 16/1: it carries the extra unit, its short-channel
        threshold holds q up at ff_hot and 2 uA, and W/L 37 keeps it saturated at 50 uA.
    * - Start-up kick
-     - A pfet_01v8_lvt 24/6 on the pmos line (J/4) and an nfet_01v8 2/2 on the nmos line (J/8)
-       meet at node k. While the pmos line is still off, k is low and a pfet_01v8_lvt 2/0.5
-       from the pmos gate line vpb to VSS, gated by k, pulls vpb down. Once the pmos line
-       conducts, k rises to near VDD and the kick is off (V_SG of about -0.25 V or less).
+     - A supply ramp leaves node k low, held by an nfet_01v8 2/2 gate capacitor, while the
+       pmos line is still off, and a pfet_01v8_lvt 2/1 from the pmos gate line vpb to VSS,
+       gated by k, pulls vpb down. Once the line conducts, a pfet_01v8_lvt 2/6 sensor on vpb
+       charges k to VDD and the kick is off (V_SG of about -0.25 V or less). At rest neither
+       the sensor nor the kick carries current.
    * - Fold (unchanged by this note)
      - Six fold units and a second folding cascode, from the distortion split's repair of
        the fold's second harmonic.
@@ -83,13 +86,11 @@ Circuit
 g carries no supply ripple of its own except through its unit's output conductance, because it
 is referred to s. q and nn still follow VDD, but they sit above cascodes now.
 
-Expected figures (schematic)
-----------------------------
+Review and figures
+------------------
 
-NO at rest within 6.5 mV of VCM at every corner at 2, 20 and 50 uA (rest bench), against 11 mV
-at ff_hot and 2 uA before. Every loop device and cascode saturated with at least 25 mV of margin
-at every corner (headroom bench, input at VCM and +-50 mV). Without the kick the section took
-about 17 us to settle at ss_cold and 2 uA, with the kick about 6 us. Supply rejection at OUT at
-2 and 20 uA at least 36 dB at every corner, and the halves' ratio at rest within 3% at 2 and
-20 uA but 0.91 to 0.97 at 50 uA (the sinking drain's step and the u feed near triode), NO's ripple at ff_hot and 2 uA -48.8 dB against
--38.4 dB. Power 0.49 mW at tt and 20 uA with the fold repair and the kick.
+One review pass read the specification and this note in an earlier form, with the sinking
+half's cascode at 22/0.5 and a kick sensor of 24/6 against an nfet on the nmos line. Its
+findings, the changes after them and the runs that cover them are in the design review
+(review of the loop cascodes). The design failures record the attempts (loop drains on a gate
+above s, slow start at 2 uA), and the README gives the figures of the built design.

@@ -123,7 +123,8 @@ sensed current and the sinking half's copies keep their ratio.
        cascode is in triode (operating point of this first form, schematic). The built design's
        figures are in the README's results.
 
-The loop drains have since moved to a gate of their own above s (loop drains above s, below).
+The loop drains have since moved to a gate of their own above s (doc/, loop cascodes on a gate
+above s).
 
 Changes after review
 --------------------
@@ -154,72 +155,3 @@ Four changes followed the review and the first runs of the drawn core.
    * - The transconductor's pair drawn as two 3.5 um fingers a unit, as the conveyor's units
      - The kit bins 3.5 um and 7 um apart, so the pair and the x port differed by 4.6% on the
        drawn core at ss_cold and 50 uA.
-
-Loop drains above s
--------------------
-
-The cascodes of the follower (xmfc), of the lower level-shift diode (xmac) and of the sinking
-half (xmnc1, xmnc2) share one gate g, which sits one V_GS of the diode xgd above the loop's
-source node s. xgd takes a unit of current of its own from the bias mirror (xpg, port biasg)
-and passes it into s, where the shunt takes it. The cascodes' sources then sit a step above s,
-the V_GS of xgd less their own. xgd runs at 14 times the follower cascode's density, so the
-step follows the loop devices' V_DSAT: weak inversion gives n U_T ln 14 less the cascodes' body
-effect, and strong inversion a multiple of the overdrive. No drain of the loop depends on VDD. g carries only the ripple of
-xpg's output conductance, and the follower's drain q and the sensing node nn lie above the
-cascodes.
-
-The step has a narrow window at two points (operating-point scan, schematic, input at VCM and
-+-50 mV, figures in mV).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 16 16 16 30
-
-   * - Point
-     - Step
-     - Least
-     - Most
-     - Set by
-   * - ff_hot, 2 uA
-     - 91
-     - 66
-     - 93
-     - the follower below, its cascode under q above; q sits 0.18 V above s
-   * - ss_cold, 50 uA
-     - 167
-     - 113
-     - 179
-     - the sinking half below, its cascode under nn above; nn sits 0.26 V above s
-
-Every other point from 2 to 50 uA leaves at least 99 mV between the least and the most step.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 72
-
-   * - Part
-     - Size and reason
-   * - xgd, 1.3/1
-     - Sets the step, the largest that leaves the follower's cascode saturated at fast
-       process, 105 C and 2 uA. A smaller step lowers the DC gain at slow process, 105 C and
-       50 uA below the flat_ends_min row.
-   * - xmfc, xmac, 9/0.5
-     - W/L 18 keeps their V_DSAT low. The short channel keeps the capacitance on fd small,
-       because fd lies inside the follower loop.
-   * - xmnc1, xmnc2, 22/0.5
-     - 2.4 times the follower cascode's W/L at twice its current, so mn sits 17 to 43 mV above
-       fd and ma. At the follower's density the cascode's V_GS swing moved the sinking half's
-       V_DS against its current, and the DC gain and THD fell below their rows.
-   * - xcg1 to xcg4, nfet_01v8 5/6
-     - About 1 pF on g. g follows s through xgd, which through xmfc feeds the follower loop
-       positively; without the capacitor that loop oscillated near 67 MHz.
-   * - xmsh, 13/0.35
-     - Takes the extra unit. At 0.35 um its threshold keeps q up at fast process, 105 C and
-       2 uA, and W/L 37 keeps its V_DSAT down at slow process and 50 uA.
-   * - xpnb and xpncb
-     - The second sensing device drains into nd beside xpn, under a second cascode, since g
-       no longer returns its current into nn.
-
-NO rests within -4.1 and +6.5 mV, the ratio of the halves at rest reads 0.91 to 1.03, and every
-loop device and cascode has at least 2 mV of V_DS - V_DSAT from 2 to 50 uA at the five corners
-(rest and headroom benches, schematic). The design failures record the attempts that led here.
