@@ -39,41 +39,43 @@ Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40
 (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 105 C).
 
 The conveyor takes its y input from a divider of ratio 0.5 and runs its x port at twice the
-current of the loop at the same current density. The follower and the lower level-shift diode
-of its translinear loop run at one drain voltage a step above the loop's source node, set by a
-cascode gate of their own, and the sinking half runs 17 to 43 mV above them (doc/, scaled x
-port).
+current of the loop at the same current density (doc/, scaled x port). The follower, the lower
+level-shift diode and the sinking half of its translinear loop run under cascodes whose gate
+sits one V_GS of a dense diode above the loop's source node, so their drains sit a step above
+that node and none follows VDD (doc/, loop cascodes on a gate above s). Six fold units and a
+second folding cascode keep the fold's swing even, and a start-up kick brings the pmos bias line
+up after a supply ramp.
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| flat_max, gain 10 kHz to 20 MHz, 20 uA | at most 1.0 dB | 0.82 dB | 0.91 dB | ff_hot | met |
-| flat_min, gain 10 kHz to 20 MHz, 20 uA | at least -1.0 dB | -0.29 dB | -0.28 dB | ss_hot | met |
+| flat_max, gain 10 kHz to 20 MHz, 20 uA | at most 1.0 dB | 0.83 dB | 0.93 dB | ff_hot | met |
+| flat_min, gain 10 kHz to 20 MHz, 20 uA | at least -1.0 dB | -0.26 dB | -0.26 dB | ff_hot | met |
 | tune_low, f90 at 2 uA | at most 1.5 MHz | 0.91 MHz | 0.88 MHz | ff_cold | met |
-| tune_high, f90 at 50 uA | at least 6 MHz | 6.77 MHz | 6.60 MHz | ss_hot | met |
-| psrr, 50 mV at 1 MHz on VDD, 2, 20, 50 uA | at least 34 dB | 22.2 dB | 22.7 dB | ss_hot, 50 uA | missed at 50 uA (36.9 dB at 2 uA, 37.0 dB at 20 uA) |
-| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 2.52% | 2.42% | ff_cold | missed (1.30% at tt, 1.83% at ss_cold) |
-| noise, 10 kHz to 20 MHz, 20 uA (.noise estimate) | at most 300 uVrms | 253 uVrms | 251 uVrms | ff_hot | met |
-| power, 20 uA | at most 0.55 mW | 0.468 mW | 0.466 mW | tt | met |
+| tune_high, f90 at 50 uA | at least 6 MHz | 6.71 MHz | 6.52 MHz | ss_hot | met |
+| psrr, 50 mV at 1 MHz on VDD, 2, 20, 50 uA | at least 34 dB | 22.1 dB | 23.0 dB | ss_hot, 50 uA | missed at 50 uA (42.8 dB at 2 uA, 40.0 dB at 20 uA) |
+| thd, 50 mV at 1 MHz, 4 MHz f90 | at most 1.5% | 2.29% | 2.17% | ff_cold | missed (1.16% at tt, 1.69% at ss_cold) |
+| noise, 10 kHz to 20 MHz, 20 uA (.noise estimate) | at most 300 uVrms | 275 uVrms | 274 uVrms | ff_hot | met |
+| power, 20 uA | at most 0.55 mW | 0.496 mW | 0.495 mW | tt | met |
 | function_typical, phase at f90, 20 uA | 87 to 93 deg | 89.5 deg | 89.5 deg | tt | met |
-| function, phase at f90, 20 uA | 87 to 93 deg | 89.2 deg | 89.2 deg | ss_cold | met |
+| function, phase at f90, 20 uA | 87 to 93 deg | 89.2 deg | 89.1 deg | ss_cold | met |
 | stability, overshoot at 2, 20, 50 uA | at most 20% | 13.6% | 13.6% | ff_cold | met |
-| model_fp, f90 from the two test reads against the transistors, 2, 20, 50 uA | within 8% | 1.86% | 2.42% | ss_cold | met |
-| model_phase, model against transistors at 2 MHz, 20 uA | within 3 deg | 0.11 deg | 0.07 deg | ss_cold | met |
-| flat_max_mismatch, 30 samples, 20 uA | at most 1.0 dB | 0.68 dB | 0.76 dB | tt | met |
-| flat_min_mismatch, 30 samples, 20 uA | at least -1.0 dB | -0.59 dB | -0.77 dB | tt | met |
-| dc_gain_sigma (stretch), 30 samples | at most 0.02 | 0.027 | 0.030 | tt | missed |
-| spur (stretch), 25 MHz square on VDD | at most -50 dBc | -36.6 dBc | -36.3 dBc | ss_hot | missed |
+| model_fp, f90 from the two test reads against the transistors, 2, 20, 50 uA | within 8% | 2.03% | 2.06% | ss_cold | met |
+| model_phase, model against transistors at 2 MHz, 20 uA | within 3 deg | 0.15 deg | 0.13 deg | ss_cold | met |
+| flat_max_mismatch, 30 samples, 20 uA | at most 1.0 dB | 0.75 dB | 0.87 dB | tt | met |
+| flat_min_mismatch, 30 samples, 20 uA | at least -1.0 dB | -0.65 dB | -0.44 dB | tt | met |
+| dc_gain_sigma (stretch), 30 samples | at most 0.02 | 0.028 | 0.022 | tt | missed |
+| spur (stretch), 25 MHz square on VDD | at most -50 dBc | -37.9 dBc | -39.3 dBc | ff_hot | missed |
 
 The project adds rows of its own:
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
-| flat_ends, gain 10 kHz to 20 MHz at 2 and 50 uA | within +-1.0 dB | -0.98 dB | -1.02 dB | ff_hot, 2 uA, 19 MHz | missed (-0.98 dB at ss_cold, 50 uA) |
-| psrr_vcm, 50 mV on VDD and 0.2 mV on VCM in phase | at least 34 dB | 21.3 dB | 21.8 dB | ss_hot, 50 uA | missed |
-| rest_offset, NO against VCM after a supply ramp, 2, 20, 50 uA | within 10 mV | 11.0 mV | 12.5 mV | ff_hot, 2 uA | missed (-4.3 mV at worst elsewhere) |
-| rest_offset_hot_fast_low_supply, ff_hot at 1.62 V | within 10 mV | 6.2 mV | 7.0 mV | 50 uA | met |
-| thd_hot_fast_low_supply, ff_hot at 1.62 V | at most 1.5% | 1.00% | 1.01% | | met |
-| headroom, least V_DS - V_DSAT of every device but the test switches, +-50 mV | at least 50 mV | -391 mV | -410 mV | ff_hot, 2 uA | missed (4.8 mV at ss_cold) |
+| flat_ends, gain 10 kHz to 20 MHz at 2 and 50 uA | within +-1.0 dB | -1.05 dB | -1.03 dB | ff_hot, 2 uA, 19 MHz | missed (-0.99 dB at ss_hot, 50 uA, and 0.96 dB at ff_cold, 2 uA) |
+| psrr_vcm, 50 mV on VDD and 0.2 mV on VCM in phase | at least 34 dB | 21.3 dB | 22.1 dB | ss_hot, 50 uA | missed (35.0 dB at 20 uA, extracted; 33.6 dB at 20 uA on the schematic) |
+| rest_offset, NO against VCM after a supply ramp, 2, 20, 50 uA | within 10 mV | 6.6 mV | 7.6 mV | ff_hot, 2 uA | met |
+| rest_offset_hot_fast_low_supply, ff_hot at 1.62 V | within 10 mV | 7.5 mV | 8.6 mV | 50 uA | met |
+| thd_hot_fast_low_supply, ff_hot at 1.62 V | at most 1.5% | 0.87% | 0.84% | | met |
+| headroom, least V_DS - V_DSAT of every device but the test switches, +-50 mV | at least 50 mV | -305 mV | -305 mV | ff_hot, 50 uA | missed (on the bias mirror's pmos reference cascode; every conveyor device keeps 18.7 mV or more, extracted) |
 | buffer_hot_fast, buffer follower margin at ff, 105 C, 1.98 V, 2 uA | at least 50 mV | 60 mV | 60 mV | | met |
 | transconductor_sign, fall of the output current per volt | at least 1 uS | 140 uS | 140 uS | ss_hot | met |
 
@@ -83,28 +85,35 @@ from ngspice's device table and the netlist that names the conveyor's devices):
 
 | Corner | THD, HD2, HD3 (%) | NO at rest (mV) | Halves' ratio |
 |---|---|---|---|
-| tt | 1.30, 0.50, 1.20 | -0.7 | 0.99 |
-| ss_cold | 1.83, 0.64, 1.71 | -3.4 | 0.98 |
-| ss_hot | 0.80, 0.46, 0.65 | +1.8 | 0.97 |
-| ff_cold | 2.42, 1.01, 2.19 | -2.2 | 1.01 |
-| ff_hot | 1.03, 0.49, 0.91 | +3.8 | 0.99 |
+| tt | 1.16, 0.17, 1.15 | +1.4 | 0.96 |
+| ss_cold | 1.69, 0.26, 1.67 | -1.8 | 0.96 |
+| ss_hot | 0.62, 0.06, 0.61 | +3.4 | 0.94 |
+| ff_cold | 2.17, 0.40, 2.13 | -0.1 | 0.98 |
+| ff_hot | 0.85, 0.04, 0.85 | +5.7 | 0.96 |
 
 These are extracted figures from the thd bench of `signoff run`, NO at rest from its operating
-point at the bias it found. The rest bench prints the same ratio, with no row, at each of its
-points. NO rests within 3 mV of VCM at tt, ss_hot and ff_cold but not at ss_cold and ff_hot.
-Most of what remains is the transconductor's own offset: with an ideal conveyor NO rests at
--4.4 mV at ss_cold (doc/, distortion split). The schematic run ends in
-SIGNOFF FAIL, because flat_ends_min, which is listed for the extracted core, is met on the
-schematic (-0.98 dB) and signoff then asks for its pending row to be removed.
+point at the bias it found. What remains of THD is the pair's third harmonic: with an ideal
+conveyor the pair alone gives 2.05% at ff_cold, and the conveyor alone gives 0.48% at tt, 0.46% at
+ss_cold and 0.64% at ff_cold (`make thd-split`, extracted core, doc/, distortion split). The
+rest bench prints the halves' ratio too, with no row: 0.97 to 1.01 at 2 uA, but 0.94 to 0.97
+at 20 uA and 0.90 to 0.96 at 50 uA, because the u feed sits near triode at 50 uA and the sinking
+half's drain sits a little above the others (extracted core).
+
+The psrr bench prints the ripple at NO, with no row, beside the rejection at OUT. On the
+extracted core NO carries -36.6 dB of the supply ripple at worst at 2 uA, -40.3 dB at 20 uA,
+and -25.5 dB at 50 uA (ss_hot), against a target of -40 dB for the core alone. At 50 uA on the
+slow corners the level shift's feed has VDD/2 less the x port's V_GS of room and passes the
+ripple (doc/, supply-path split, and the design failures). The schematic run ends in SIGNOFF
+OPEN, with the same rows open.
 
 Each drawn block has its own configuration of kind analog, with DRC in KLayout and Magic, LVS
 and one row on the block alone, and each passes:
 
 | Configuration | Row | Extracted, over the five corners | Area |
 |---|---|---|---|
-| signoff/conveyor.toml | x-port resistance as the z output sees it, 4 to 8 kOhm | 5.11 to 6.91 kOhm | 3161 um2 |
+| signoff/conveyor.toml | x-port resistance as the z output sees it, 4 to 8 kOhm | 5.06 to 6.89 kOhm | 4958 um2 |
 | signoff/transconductor.toml | transconductance, 125 to 230 uS | 146 to 197 uS | 965 um2 |
-| signoff/bias_mirror.toml | fold source against IBIAS, 0.95 to 1.05 | 1.012 to 1.024 | 10945 um2 |
+| signoff/bias_mirror.toml | fold source against 1.5 IBIAS, 0.95 to 1.05 | 1.012 to 1.024 | 15896 um2 |
 | signoff/section_cap.toml | capacitance, 4.3 to 5.8 pF | 4.47 to 5.67 pF | 2947 um2 |
 
 The model rows compare model/section.py, whose parameters come from block runs at the same
