@@ -468,9 +468,10 @@ split.
        difference of the u and q feeds' fractional ripples, and at 50 uA the u feed's V_SD is
        VDD/2 less the x port's V_GS by construction, 0.17 V at ss_cold, so no cascode fits
        above u. Three attempts on the feeds are in the design failures (supply rejection of the
-       feeds at 50 uA). NO reads -25.4 dB at ss_hot and -35.7 dB at ss_cold at 50 uA, -35.6 to
-       -37.1 dB at 2 uA and -40.0 to -43.6 dB at 20 uA (psrr bench, no_ripple_db, extracted
-       core). The psrr row at OUT is met at 2 and 20 uA and listed at 50 uA.
+       feeds at 50 uA). NO reads -25.5 dB at ss_hot and -35.6 dB at ss_cold at 50 uA, -36.6 to
+       -39.2 dB at 2 uA and -40.3 to -43.7 dB at 20 uA (psrr bench, no_ripple_db, extracted
+       core), so the -40 dB target is met at 20 uA only. The psrr row at OUT reads 42.8 dB at
+       2 uA and 40.0 dB at 20 uA at worst and is listed at 50 uA.
    * - E2
      - The follower's and the diode's cascodes ran in triode at ff_hot and 2 uA, and NO rested
        12.5 mV from VCM there, over the rest_offset row.
@@ -486,11 +487,12 @@ split.
    * - E3
      - The conveyor alone gave 0.79% of THD at ff_cold, 0.72% second harmonic, against 0.6%.
      - moderate
-     - Held. The fold, not a gain difference of the halves, carried the second harmonic (doc/,
-       distortion split, second harmonic at the fold). Six fold units and a second folding
-       cascode bring the conveyor alone to 0.59% at ff_cold and 0.42% at ss_cold (``make
-       thd-split``, extracted core, before the loop cascodes; the page gives the figures of
-       this design).
+     - Held in part. The fold, not a gain difference of the halves, carried the second
+       harmonic (doc/, distortion split, second harmonic at the fold). Six fold units and a
+       second folding cascode brought the conveyor alone to 0.59% at ff_cold and 0.42% at
+       ss_cold before the loop cascodes. With them it reads 0.46% at ss_cold but 0.64% at
+       ff_cold, from the sinking half's cascode (``make thd-split``, extracted core, doc/,
+       distortion split, with the loop cascodes).
    * - E4
      - flat_ends_min at ff_hot and 2 uA reads -1.02 dB, not split.
      - moderate
@@ -527,7 +529,8 @@ pass with only the specification and that note and small device decks of its own
        to 3% of mismatch samples fall under 25 mV. xgd's 1.3 um2 alone gives 4.8 mV of sigma.
      - moderate
      - Open. The headroom bench reads 2.8 mV on that cascode at ff_hot and 2 uA with the input
-       at +-50 mV (schematic), positive but under the headroom row's 50 mV, which stays listed.
+       at +-50 mV on the schematic and 18.7 mV on the extracted core, positive but under the
+       headroom row's 50 mV, which stays listed.
        A larger xgd at a lower density ratio lowers the step's spread but raises its floor,
        which this q does not leave room for; the shunt's short channel did not lift q by
        itself (the review found 0.472 against 0.477 V of V_GS at 2 uA).

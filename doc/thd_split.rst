@@ -10,8 +10,9 @@ The stand-ins exist only in the diagnostic testbench benches/thd_split.sp and ar
 the design, so no figure below is a sign-off figure. The results under "Results" and "What
 sets the distortion" are from one run of ``make thd-split`` on the cells of commit cac25d7, at
 tt and ff_cold, before the scaled x port. The section "Split at the scaled x port" gives the
-cells of commit 04e4c58 at tt, ss_cold and ff_cold, and "Second harmonic at the fold" the present
-cells. Each table names the netlist it was taken from.
+cells of commit 04e4c58 at tt, ss_cold and ff_cold, "Second harmonic at the fold" the fold
+repair on those cells, and "With the loop cascodes" the present cells. Each table names the
+netlist it was taken from.
 
 Method
 ------
@@ -557,3 +558,52 @@ here the simulation took 45 to 50 seconds on one core for an extracted netlist a
 ``make halves`` writes a probe copy of the conveyor into build/halves, with a current source across
 each half and a meter in its drain, and runs benches/conveyor_halves.sp on the schematic at tt,
 ss_cold and ff_cold (``HALVES_CORNERS`` picks others), about 30 seconds a corner on one core.
+
+With the loop cascodes
+----------------------
+
+The loop's drains now sit on a gate of their own above s (doc/, loop cascodes on a gate above
+s), with the fold repair above in place. ``make thd-split`` on the cells committed with this
+page gives, at NO:
+
+.. list-table:: thd_split bench, THD / HD2 / HD3 at NO (%), ``make thd-split``
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_cold
+   * - Conveyor alone, extracted
+     - 0.48 / 0.47 / 0.09
+     - 0.46 / 0.44 / 0.13
+     - 0.64 / 0.58 / 0.27
+   * - Pair alone, extracted
+     - 1.14 / 0.16 / 1.13
+     - 1.68 / 0.37 / 1.64
+     - 2.05 / 0.26 / 2.03
+   * - Whole, extracted
+     - 1.16 / 0.16 / 1.14
+     - 1.69 / 0.25 / 1.67
+     - 2.16 / 0.39 / 2.13
+   * - Conveyor alone, schematic
+     - 0.43 / 0.42 / 0.11
+     - 0.41 / 0.38 / 0.16
+     - 0.60 / 0.52 / 0.30
+   * - Pair alone, schematic
+     - 1.17 / 0.17 / 1.15
+     - 1.72 / 0.38 / 1.67
+     - 2.09 / 0.28 / 2.07
+   * - Whole, schematic
+     - 1.21 / 0.27 / 1.18
+     - 1.76 / 0.40 / 1.72
+     - 2.28 / 0.64 / 2.18
+
+The conveyor alone meets 0.6% at tt and ss_cold but reads 0.64% at ff_cold on the extracted
+core (0.60% on the schematic), mostly second harmonic. Six fold units no longer set it: eight
+units and a doubled second folding cascode read 0.61% at ff_cold on the schematic against
+0.60%. The sinking half's cascode now swings its V_GS with the sinking current, which in weak
+inversion does not shrink with width, and its source moves the sinking half's V_DS; the
+follower's drain does not move with it, as it did when both followed nn. In the whole section
+the second harmonic is 0.39% at ff_cold, against 1.01% before the loop cascodes, and the pair's
+third harmonic sets THD.

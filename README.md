@@ -161,6 +161,7 @@ CI:
 | `make typical-parameters` | model/typical_parameters.json, the tt parameters of the tester's prediction |
 | `make records` | THD against amplitude and frequency, spur against aggressor frequency, 300 mismatch samples, doc/records.rst |
 | `make thd-split`, `make mismatch` | the distortion split at tt, ss_cold and ff_cold, and the threshold-mismatch budget |
+| `make halves` | each half of the x port's gain into z, its V_DS and the fold's harmonics at tt, ss_cold and ff_cold, schematic (doc/, distortion split) |
 | `make supply-split` | the split of the 1 MHz supply ripple at NO and OUT between its paths, every corner at 2, 20 and 50 uA, schematic (doc/, supply-path split) |
 | `make curves plots`, `make layout-png` | the datasheet's curves over the corners, and the picture of the drawn core |
 | `make datasheet` | doc/datasheet.md from the last `make signoff` and `make schematic-run` |
