@@ -10,7 +10,7 @@ this page are from the schematic, from one run of `make blocks` on the cells of 
 where the drawn blocks' cell files hold devices only and the buffer and the test block keep
 their estimated junction and wire loads. The conveyor and transconductor sections and their rows
 in the crossing table are from a later run of `make blocks` on the cells committed with this
-page, with the scaled x port. CI does not run the block testbenches, so
+page, with the scaled x port, the loop cascodes on a gate above s and the six-unit fold. CI does not run the block testbenches, so
 `make blocks` must be run again after a change to cells/.
 
 ## Running
@@ -49,10 +49,11 @@ and ff_ll are the kit's ss or ff section with the resistor and capacitor include
 or ll section. Built the same way for tt, they give the section capacitor exactly the values of
 the kit's own hh and ll sections (5.617 pF and 4.416 pF).
 
-No block contains a resistor of the kit. The only MIM capacitors are the buffer's compensation
-capacitor and the section capacitor, which the test block testbench measures as well. The
-conveyor and transconductor columns of the passive crossings therefore repeat ss_cold and
-ff_cold.
+The kit's passives in the blocks are the conveyor's input divider (res_high_po) with its speed-up
+MIM capacitor, the buffer's compensation capacitor and the section capacitor, which the test
+block testbench measures as well. The conveyor's x pin conductance includes the divider's
+current and moves with the resistor corner, while its z transconductance and the transconductor
+repeat ss_cold and ff_cold at the passive crossings.
 
 ## Buffer
 
@@ -108,19 +109,22 @@ The x pin conductance is the change of the x current over the change of the inpu
 the resistor corner (ss_cold against ss_cold_low_passives). The z transconductance is the change
 of the current that z sinks per volt on the input, and sets the section's zero. The rest
 currents are those out of z, alone and together with the sink, at the input at VCM, and the
-margin is the least V_DS - V_DSAT of xmf from VCM -50 mV to VCM +50 mV.
+margin is the least V_DS - V_DSAT of xmf from VCM -50 mV to VCM +50 mV. z at rest is 1.5 times
+IBIAS, the six fold units' current less the sourcing half's. The follower's drain sits a step
+above s under its cascode by design, so its margin is tens of millivolts where it was hundreds
+with the drain at nn.
 
 | Corner | x pin conductance (uS) | z transconductance (uS) | z at rest (uA) | z and mirror sink at rest (uA) | least xmf margin (mV) |
 |---|---|---|---|---|---|
-| tt | 219 | 166 | 20.1 | +0.14 | 300 |
-| ss_cold | 236 | 186 | 20.1 | +0.16 | 161 |
-| ss_hot | 186 | 142 | 20.3 | +0.37 | 295 |
-| ff_cold | 261 | 195 | 19.9 | -0.06 | 319 |
-| ff_hot | 207 | 148 | 20.3 | +0.32 | 378 |
-| ss_cold_high_supply | 245 | 193 | 19.9 | -0.06 | 335 |
-| ff_hot_low_supply | 202 | 145 | 20.4 | +0.44 | 280 |
-| ss_cold_low_passives | 250 | 186 | 20.1 | +0.16 | 161 |
-| ff_cold_high_passives | 247 | 195 | 19.9 | -0.06 | 319 |
+| tt | 220 | 167 | 30.3 | +0.40 | 39 |
+| ss_cold | 238 | 189 | 30.3 | +0.40 | 45 |
+| ss_hot | 187 | 143 | 30.4 | +0.55 | 40 |
+| ff_cold | 263 | 197 | 30.2 | +0.26 | 38 |
+| ff_hot | 207 | 148 | 30.5 | +0.62 | 32 |
+| ss_cold_high_supply | 247 | 195 | 30.1 | +0.23 | 43 |
+| ff_hot_low_supply | 202 | 146 | 30.6 | +0.73 | 34 |
+| ss_cold_low_passives | 252 | 189 | 30.3 | +0.40 | 45 |
+| ff_cold_high_passives | 249 | 197 | 30.2 | +0.26 | 38 |
 
 ## Transconductor
 
@@ -133,29 +137,29 @@ set by the z transconductance and its pole by gm, and the allpass needs their ra
 
 | Corner | gm (uS) | output at rest (uA) | conveyor z transconductance (uS) | gm over z transconductance |
 |---|---|---|---|---|
-| tt | 165 | -0.28 | 166 | 0.995 |
-| ss_cold | 184 | -0.79 | 186 | 0.988 |
-| ss_hot | 142 | -0.20 | 142 | 1.001 |
-| ff_cold | 193 | -0.35 | 195 | 0.988 |
-| ff_hot | 148 | +0.10 | 148 | 0.997 |
-| ss_cold_high_supply | 189 | -0.40 | 193 | 0.982 |
-| ff_hot_low_supply | 145 | -0.17 | 145 | 1.001 |
-| ss_cold_low_passives | 184 | -0.79 | 186 | 0.988 |
-| ff_cold_high_passives | 193 | -0.35 | 195 | 0.988 |
+| tt | 165 | -0.28 | 167 | 0.988 |
+| ss_cold | 184 | -0.79 | 189 | 0.977 |
+| ss_hot | 143 | -0.20 | 143 | 0.999 |
+| ff_cold | 193 | -0.35 | 197 | 0.977 |
+| ff_hot | 148 | +0.10 | 148 | 0.994 |
+| ss_cold_high_supply | 189 | -0.40 | 195 | 0.970 |
+| ff_hot_low_supply | 145 | -0.17 | 146 | 0.997 |
+| ss_cold_low_passives | 184 | -0.79 | 189 | 0.977 |
+| ff_cold_high_passives | 193 | -0.35 | 197 | 0.977 |
 
 ## Blocks at the crossings
 
 No block stops working at a crossing, and every margin that the testbenches print stays positive
-at all nine corners. The least is the buffer's 115 mV at ss_cold and ss_cold_low_passives.
+at all nine corners. The least is the follower's 32 mV at ff_hot, a locked corner.
 
 At the supply crossings (ss_cold_high_supply and ff_hot_low_supply) every figure in the table
 below is at least as good as at the worst locked corner but three, so this check fails at both
-supply crossings. The test block's IMON error is 1.38% at ff_hot_low_supply, against 1.37% at
+supply crossings (the conveyor and transconductor rows are from the later run). The test block's IMON error is 1.38% at ff_hot_low_supply, against 1.37% at
 ss_hot, the worst locked corner. The copy reads low at every corner and current, most of all at
-2 uA. The transconductor's gm over the z transconductance is 0.982 at ss_cold_high_supply, 1.8%
-from one, against 0.988 at ss_cold and ff_cold, the locked corners furthest from one (1.2%). The
-conveyor's rest current into the summing node reads +0.44 uA at ff_hot_low_supply against
-+0.37 uA at ss_hot.
+2 uA. The transconductor's gm over the z transconductance is 0.970 at ss_cold_high_supply, 3.0%
+from one, against 0.977 at ss_cold and ff_cold, the locked corners furthest from one (2.3%). The
+conveyor's rest current into the summing node reads +0.73 uA at ff_hot_low_supply against
++0.62 uA at ff_hot.
 
 | Block | Figure | Worst locked corner | Worst of the two supply crossings |
 |---|---|---|---|
@@ -166,9 +170,9 @@ conveyor's rest current into the summing node reads +0.44 uA at ff_hot_low_suppl
 | test block | series gate | 34.7 Ohm at ss_hot | 27.6 Ohm at ff_hot_low_supply |
 | test block | shunt gate | 275 Ohm at ss_cold | 185 Ohm at ff_hot_low_supply |
 | test block | IMON error | 1.37% at ss_hot | 1.38% at ff_hot_low_supply |
-| conveyor | least xmf margin | 161 mV at ss_cold | 280 mV at ff_hot_low_supply |
-| conveyor | z and sink at rest | +0.37 uA at ss_hot | +0.44 uA at ff_hot_low_supply |
-| transconductor | gm over the z transconductance | 0.988 at ss_cold and ff_cold | 0.982 at ss_cold_high_supply |
+| conveyor | least xmf margin | 32 mV at ff_hot | 34 mV at ff_hot_low_supply |
+| conveyor | z and sink at rest | +0.62 uA at ff_hot | +0.73 uA at ff_hot_low_supply |
+| transconductor | gm over the z transconductance | 0.977 at ss_cold and ff_cold | 0.970 at ss_cold_high_supply |
 
 The passive crossings leave every DC figure at its value at ss_cold or ff_cold, because only the
 capacitors differ. At ss_cold_low_passives the low compensation capacitor raises the buffer's
