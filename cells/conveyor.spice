@@ -59,7 +59,7 @@ xmn4 mn x s s sky130_fd_pr__nfet_01v8_lvt w=3.5 l=1.4 ad=1.015 as=1.015 pd=7.58 
 * 2 uA, the most that q - s leaves the follower and its cascode, and 0.11 to 0.22 V at 20 and 50 uA
 xgd g g s vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * g held by about 1 pF of gate, because g follows s through xgd and, fed back through xmfc,
-* that path rang the follower loop near 67 MHz
+* that path rang the follower loop near 67 MHz; 8/3.75 draws as two 4 um fingers in the row
 xcg1 vss g vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.75 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcg2 vss g vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.75 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcg3 vss g vss vss sky130_fd_pr__nfet_01v8 w=8 l=3.75 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -70,6 +70,8 @@ xmac a g ma vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 p
 * the sinking half's cascode at 3.3 times lower density, so mn sits a little above fd and ma
 * at the density of xmfc the cascode's v_gs swing moved the sinking half's v_ds against its
 * current, which took 2 to 3% off the dc gain and raised hd2 at tt from 0.5 to 1.3%
+* 30 um rather than 22, because the sinking half then keeps enough v_ds at slow process and
+* 50 uA for the dc gain to stay above -1 dB on the drawn core
 xmnc1 nn g mn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xmnc2 nn g mn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
