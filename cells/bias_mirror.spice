@@ -39,7 +39,7 @@ xnt2 tail vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 xnt3 tail vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnt4 tail vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* constant sink at the summing node, balances the fold source
+* constant sink at the summing node, balances the fold source, six units as the fold has
 * cascoded from the ibias line like the input leg, so that the units' drains sit at the diode's v_ds
 xns1 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xns2 sinkc vnb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -525,7 +525,7 @@ With the loop cascodes and the fold repair the rest bench read -11.1 mV at ss_co
 (schematic) and -12.5 mV on the extracted core, while the operating point of the same cells put
 NO 3.9 mV from VCM. The section had not settled 18 us after the supply ramp: NO sat 0.78 V under
 VCM until about 12 us and was still 0.28 V under it at 17 us. The pmos gate line vpb carries
-about 46 pF of gate (ten 96/6 units) and starts from VDD, pulled down only by its diode's feed of
+an estimated 46 pF of gate (ten 96/6 units at about 8 fF/um2) and starts from VDD, pulled down only by its diode's feed of
 IBIAS/4, 0.5 uA at 2 uA; the new g unit and the two fold units added 30% to that load, and the
 six sink units pull NO down while the fold is still off. Without the new devices the section
 settled by about 14 us (rest bench with the waveform probed, schematic). A start-up kick now

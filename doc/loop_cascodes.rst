@@ -15,7 +15,8 @@ Window
 
 The loop's drains must sit above s by at least the loop devices' V_DSAT plus margin, and their
 cascodes need V_DSAT under q (follower), a (diode) and nn (sinking half). Operating points of the
-earlier form, input at VCM and +-50 mV, give the room for a common drain level above s:
+earlier form, input at VCM and +-50 mV, give the room for a common drain level above s (an
+operating-point scan of the schematic, run while designing and not kept):
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +78,8 @@ Circuit
      - A supply ramp leaves node k low, held by an nfet_01v8 2/2 gate capacitor, while the
        pmos line is still off, and a pfet_01v8_lvt 2/1 from the pmos gate line vpb to VSS,
        gated by k, pulls vpb down. Once the line conducts, a pfet_01v8_lvt 2/6 sensor on vpb
-       charges k to VDD and the kick is off (V_SG of about -0.25 V or less). At rest neither
+       charges k to VDD and the kick is off (V_SG of -0.25 V or less, at ff_hot and 2 uA, in the
+       review's device deck). At rest neither
        the sensor nor the kick carries current.
    * - Fold (unchanged by this note)
      - Six fold units and a second folding cascode, from the distortion split's repair of
