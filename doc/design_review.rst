@@ -561,3 +561,21 @@ Found sound in the review: the density ratios, the step's lower bound at ss_cold
 room above the cascodes at q and a at ss_cold, the kick's leakage when off (0.34 nA at ff_hot),
 and the capacitance on g. The review did not run the cells, so the loop's stability rests on the
 stab bench (13.6% at worst) and the rest bench's settling.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+   * - D1
+     - The documents did not say that the supply-rejection figures assume an IBIAS current
+       that does not follow VDD, put the pin near 1.2 V, and promised the prediction without
+       same-corner parameters.
+     - minor
+     - Stated in the datasheet's IBIAS rows and README.

@@ -38,7 +38,7 @@ Tunable first-order allpass section, one CCCTA and one floating 5 pF cap_mim_m3_
 | INP | analog | in | VCM +-50 mV | signal, driven through 100 Ohm, no DC current |
 | VCM | analog | in | VDD/2 | clean mid-supply reference, 10 Ohm or less up to 20 MHz, under 0.2 mV of ripple for 50 mV on VDD, returns about 60 uA peak |
 | OUT | analog | out | 0.2 to 0.65 V DC | drives 2 pF in parallel with 20 kOhm returned to VCM |
-| IBIAS | bias | in | 2 to 50 uA | bias current, sunk by the section from a source at VDD, pin near 1.2 V |
+| IBIAS | bias | in | 2 to 50 uA | bias current, sunk by the section from a source at VDD whose current must not follow VDD; the pin sits an lvt and a standard nfet gate-source voltage above VSS, so the source has the least room at ss_cold and 50 uA |
 | TSEL, TSELB | digital | in | 0 or VDD | complementary test select, TSEL high isolates C and enables IMON |
 | IMON | analog | out | near VCM | sinks a copy of IBIAS while TSEL is high, open otherwise |
 
@@ -53,7 +53,7 @@ Tunable first-order allpass section, one CCCTA and one floating 5 pF cap_mim_m3_
 | INP source | | 100 Ohm from VCM | |
 | VCM drive | | 10 Ohm from VDD/2 | |
 | Load on OUT | | 2 pF in parallel with 20 kOhm to VCM | |
-| IBIAS source | | current source at VDD, 1 pF pad | |
+| IBIAS source | | ideal current source at VDD, 1 pF pad; the supply-rejection figures assume that its current does not follow VDD | |
 | TSEL, TSELB drive | | 1 kOhm | |
 
 """

@@ -11,7 +11,8 @@ current. The phase of OUT against INP falls from 180 degrees at DC through 90 de
 f90 = gm / (2 pi C), and f90 tunes from below 1.5 MHz to above 6 MHz as IBIAS goes from 2 to
 50 uA. The section is meant for phase equalisers and quadrature paths on a supply shared with
 switching logic. Two test reads (a DC gain with the capacitor isolated, and a copy of the bias
-current) let a tester predict f90 without measuring phase at 4 MHz.
+current) let a tester, given the model's parameters for the part's corner, predict f90 without
+measuring phase at 4 MHz.
 
 ```
                         TSEL TSELB
@@ -36,7 +37,9 @@ their schematics with estimated junction and wire loads. The schematic figures a
 `make schematic-run` on this commit, which runs the same command in a copy where the drawn
 blocks come from their cell files with estimated wire and well loads (model/schematic_copy.py).
 Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 105 C).
+(1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 105 C). IBIAS comes from an
+ideal current source at VDD, so the supply-rejection figures (psrr, psrr_vcm, spur) hold only
+for a source whose current does not follow VDD.
 
 The conveyor takes its y input from a divider of ratio 0.5 and runs its x port at twice the
 current of the loop at the same current density (doc/, scaled x port). The follower, the lower
@@ -59,7 +62,7 @@ up after a supply ramp.
 | function_typical, phase at f90, 20 uA | 87 to 93 deg | 89.5 deg | 89.5 deg | tt | met |
 | function, phase at f90, 20 uA | 87 to 93 deg | 89.2 deg | 89.1 deg | ss_cold | met |
 | stability, overshoot at 2, 20, 50 uA | at most 20% | 13.6% | 13.6% | ff_cold | met |
-| model_fp, f90 from the two test reads against the transistors, 2, 20, 50 uA | within 8% | 2.03% | 2.06% | ss_cold | met |
+| model_fp, f90 from the two test reads with the model's parameters of the same corner against the transistors, 2, 20, 50 uA | within 8% | 2.03% | 2.06% | ss_cold | met |
 | model_phase, model against transistors at 2 MHz, 20 uA | within 3 deg | 0.15 deg | 0.13 deg | ss_cold | met |
 | flat_max_mismatch, 30 samples, 20 uA | at most 1.0 dB | 0.75 dB | 0.87 dB | tt | met |
 | flat_min_mismatch, 30 samples, 20 uA | at least -1.0 dB | -0.65 dB | -0.44 dB | tt | met |
